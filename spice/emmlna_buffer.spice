@@ -1,0 +1,65 @@
+* ============================================================================
+* emmlna_buffer.spice    source-follower 50 ohm output buffer
+* ============================================================================
+
+.subckt emmlna_buffer IN3 RFOUT VBN VBNC VDD VSS
+
+* ----------------------------------------------------------------------------
+* Input coupling and gate bias
+* ----------------------------------------------------------------------------
+* Cc3 2 pF: 2 x 25 x 20 um, about 20x the follower's input; bottom plate on IN3
+XCc3a  G5    IN3   sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+XCc3b  G5    IN3   sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+
+* Rb5 about 20 kohm: holds the gate at VDD with no DC current
+XRb5   VDD   G5    VSS  sky130_fd_pr__res_high_po w=0.35 l=19
+
+* ----------------------------------------------------------------------------
+* Follower
+* ----------------------------------------------------------------------------
+* M5 W 200: lvt keeps the source near 0.8 V at ss_cold, 1/gm near 20 ohm
+XM5    VDD   G5    S5   VSS  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40
++      ad=29 as=30.45 pd=211.6 ps=222.2
+
+* ----------------------------------------------------------------------------
+* Output
+* ----------------------------------------------------------------------------
+* Rs about 25 ohm: brings the follower's output resistance up to 50 ohm. Four
+* wide legs in parallel, because one leg's head resistance alone is near 60 ohm.
+XRsa   S5    SO    VSS  sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRsb   S5    SO    VSS  sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRsc   S5    SO    VSS  sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRsd   S5    SO    VSS  sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* Cout 6 pF: 4 x 25 x 30 um, under 9 ohm at 3.1 GHz; bottom plate on SO
+XCouta RFOUT SO    sky130_fd_pr__cap_mim_m3_1 w=25 l=30
+XCoutb RFOUT SO    sky130_fd_pr__cap_mim_m3_1 w=25 l=30
+XCoutc RFOUT SO    sky130_fd_pr__cap_mim_m3_1 w=25 l=30
+XCoutd RFOUT SO    sky130_fd_pr__cap_mim_m3_1 w=25 l=30
+
+* ----------------------------------------------------------------------------
+* Cascoded sink
+* ----------------------------------------------------------------------------
+* VBN and VBNC bypass 2.5 pF each: 2 x 25 x 25 um, 15 ns with the bias feed
+XCbna  VBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCbnb  VBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCbca  VBNC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCbcb  VBNC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* M6c W 200: Vdsat near 0.15 V at 5 mA, small drain junction on S5
+XM6c   S5    VBNC  D6   VSS  sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
++      ad=29 as=30.45 pd=211.6 ps=222.2
+
+* M6 W 400 L 0.3: long for output resistance and matching to its replica
+XM6    D6    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=400 l=0.3 nf=40
++      ad=58 as=60.9 pd=411.6 ps=432.2
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads and MIM bottom plates (estimates, not extracted)
+* ----------------------------------------------------------------------------
+Cw_in3   IN3   VSS  30f
+Cw_g5    G5    VSS  5f
+Cw_s5    S5    VSS  20f
+Cw_so    SO    VSS  50f
+Cw_d6    D6    VSS  10f
+.ends emmlna_buffer

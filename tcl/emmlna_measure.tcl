@@ -1,0 +1,795 @@
+# ============================================================================
+# emmlna_measure.tcl
+# Figures from the ngspice tables of the emmlna benches
+# ============================================================================
+
+package require Tcl 8.6
+package provide emmlna::measure 1.0
+
+namespace eval emmlna::measure {
+    namespace export *
+
+    variable boltzmann     1.380649e-23
+    variable t0            290.0
+    variable edge_tol      1e-7
+    variable step_tol      1e-3
+    variable period_tol    1e-3
+    variable closure_tol   1e-3
+
+    # Suffixes that ngspice appends to a device's total for each of its
+    # noise generators (resistor, diode, BJT, BSIM4)
+    variable generator_labels {
+        thermal 1overf shot flicker
+        id ig igs igd igb igidl igisl
+        rd rs rg rb rc re ib ic
+        rbps rbpd rbpb rbsb rbdb
+        corl
+    }
+
+    # Elements inside the kit's device subcircuits, folded into the instance
+    # that calls the subcircuit
+    variable kit_internal_patterns {
+        *sky130_fd_pr__*
+        rbody
+        rhead
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Errors and output
+# ----------------------------------------------------------------------------
+
+proc emmlna::measure::fail {message} {
+    throw {EMMLNA MEASURE} $message
+}
+
+proc emmlna::measure::figure_line {name value} {
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        fail "figure name '$name' is not made of a-z, 0-9 and _"
+    }
+    if {![is_finite $value]} {
+        fail "figure $name is not a finite number ($value)"
+    }
+    return "$name = [format %.7g $value]"
+}
+
+# All figures are checked before the first is printed, so a failing step
+# leaves stdout empty.
+proc emmlna::measure::print_figures {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [figure_line $name $value]
+    }
+    foreach line $lines {
+        puts stdout $line
+    }
+}
+
+proc emmlna::measure::run_post {script body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "[file tail $script]: $message"
+        exit 1
+    }
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
+# Arguments and environment
+# ----------------------------------------------------------------------------
+
+proc emmlna::measure::parse_options {arguments defaults} {
+    set options $defaults
+    if {[llength $arguments] % 2} {
+        fail "options come in pairs: $arguments"
+    }
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![string match -* $key] || ![dict exists $defaults $name]} {
+            fail "unknown option '$key' (known: [dict keys $defaults])"
+        }
+        if {![is_number $value]} {
+            fail "option $key needs a number, not '$value'"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+proc emmlna::measure::env_value {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc emmlna::measure::env_number {name} {
+    set value [env_value $name]
+    if {![is_number $value]} {
+        fail "environment variable $name is not a number ($value)"
+    }
+    return $value
+}
+
+proc emmlna::measure::run_dir {} {
+    set dir [env_value SIGNOFF_DIR]
+    if {![file isdirectory $dir]} {
+        fail "run folder $dir does not exist"
+    }
+    return $dir
+}
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+
+proc emmlna::measure::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [is_finite $text]
+}
+
+proc emmlna::measure::is_finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs(double($value))}} magnitude]} {
+        return 0
+    }
+    return [expr {$magnitude <= 1.7976931348623157e308}]
+}
+
+proc emmlna::measure::mean {values} {
+    if {[llength $values] == 0} {
+        fail "mean of no values"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc emmlna::measure::peak_to_peak {values} {
+    if {[llength $values] == 0} {
+        fail "peak to peak of no values"
+    }
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+proc emmlna::measure::db20 {magnitude} {
+    if {!($magnitude > 0)} {
+        fail "cannot take dB of magnitude $magnitude"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+proc emmlna::measure::db10 {power} {
+    if {!($power > 0)} {
+        fail "cannot take dB of power $power"
+    }
+    return [expr {10.0 * log10($power)}]
+}
+
+proc emmlna::measure::dbm {watts} {
+    return [expr {[db10 $watts] + 30.0}]
+}
+
+# ----------------------------------------------------------------------------
+# Complex numbers, kept as {re im}
+# ----------------------------------------------------------------------------
+
+proc emmlna::measure::complex {re {im 0.0}} {
+    return [list [expr {double($re)}] [expr {double($im)}]]
+}
+
+proc emmlna::measure::cadd {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
+}
+
+proc emmlna::measure::csub {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc emmlna::measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc emmlna::measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        fail "complex division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] \
+                 [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc emmlna::measure::cconj {a} {
+    lassign $a re im
+    return [list $re [expr {-$im}]]
+}
+
+proc emmlna::measure::cabs {a} {
+    lassign $a re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc emmlna::measure::cabs_list {values} {
+    return [lmap value $values {cabs $value}]
+}
+
+proc emmlna::measure::db20_list {magnitudes} {
+    return [lmap magnitude $magnitudes {db20 $magnitude}]
+}
+
+# ----------------------------------------------------------------------------
+# wrdata tables
+# ----------------------------------------------------------------------------
+
+# Two adjacent header fields with one name are the real and imaginary parts
+# of a complex vector. A name seen again further on (ngspice repeats the
+# scale and inoise_spectrum under "all") must carry the same data.
+proc emmlna::measure::read_table {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trimright $text] \n]
+    if {[llength $lines] == 0 || [string trim [lindex $lines 0]] eq ""} {
+        fail "$path: empty file"
+    }
+
+    # header
+    set fields [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach field $fields {
+        if {[is_number $field] || [string is double -strict $field]} {
+            fail "$path: header field '$field' is a number, not a vector name"
+        }
+    }
+    set layout {}
+    set count [llength $fields]
+    for {set index 0} {$index < $count} {incr index} {
+        set name [lindex $fields $index]
+        if {$index + 1 < $count && [lindex $fields $index+1] eq $name} {
+            lappend layout [list $name complex $index]
+            incr index
+        } else {
+            lappend layout [list $name real $index]
+        }
+    }
+
+    # rows
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $count} {
+            fail "$path:$number: [llength $values] fields, header has $count"
+        }
+        foreach value $values {
+            if {![is_number $value]} {
+                fail "$path:$number: '$value' is not a finite number"
+            }
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] == 0} {
+        fail "$path: no data rows"
+    }
+
+    # vectors
+    set names {}
+    set kinds {}
+    set data {}
+    foreach entry $layout {
+        lassign $entry name kind column
+        if {$kind eq "complex"} {
+            set vector [lmap row $rows {
+                list [expr {double([lindex $row $column])}] \
+                     [expr {double([lindex $row $column+1])}]
+            }]
+        } else {
+            set vector [lmap row $rows {expr {double([lindex $row $column])}}]
+        }
+        if {[dict exists $data $name]} {
+            if {[dict get $kinds $name] ne $kind || [dict get $data $name] ne $vector} {
+                fail "$path: vector $name appears twice with different data"
+            }
+            continue
+        }
+        lappend names $name
+        dict set kinds $name $kind
+        dict set data $name $vector
+    }
+    return [dict create path $path names $names kinds $kinds data $data \
+                rows [llength $rows]]
+}
+
+proc emmlna::measure::vector {table name {kind ""}} {
+    if {![dict exists $table data $name]} {
+        fail "[dict get $table path]: no vector $name (has [dict get $table names])"
+    }
+    if {$kind ne "" && [dict get $table kinds $name] ne $kind} {
+        fail "[dict get $table path]: vector $name is not $kind"
+    }
+    return [dict get $table data $name]
+}
+
+proc emmlna::measure::vector_at {table position {kind real}} {
+    set name [lindex [dict get $table names] $position]
+    if {$name eq ""} {
+        fail "[dict get $table path]: no vector at position $position"
+    }
+    return [vector $table $name $kind]
+}
+
+proc emmlna::measure::require_vectors {table count} {
+    set names [dict get $table names]
+    if {[llength $names] != $count} {
+        fail "[dict get $table path]: [llength $names] vectors ($names), expected $count"
+    }
+}
+
+proc emmlna::measure::require_increasing {values what} {
+    set previous ""
+    foreach value $values {
+        if {$previous ne "" && !($value > $previous)} {
+            fail "$what does not increase ($previous then $value)"
+        }
+        set previous $value
+    }
+}
+
+proc emmlna::measure::uniform_step {times} {
+    variable step_tol
+    set count [llength $times]
+    if {$count < 2} {
+        fail "time record has fewer than two samples"
+    }
+    require_increasing $times time
+    set step [expr {([lindex $times end] - [lindex $times 0]) / ($count - 1.0)}]
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {abs(($time - $previous) - $step) > $step_tol * $step} {
+            fail "time step is not uniform near t = $time (mean step $step)"
+        }
+        set previous $time
+    }
+    return $step
+}
+
+# ----------------------------------------------------------------------------
+# Sweeps and bands
+# ----------------------------------------------------------------------------
+
+proc emmlna::measure::interpolate {xs ys x} {
+    variable edge_tol
+    if {[llength $xs] != [llength $ys] || [llength $xs] == 0} {
+        fail "interpolation needs equal, non-empty lists"
+    }
+    require_increasing $xs "sweep"
+    set tolerance [expr {$edge_tol * max(abs([lindex $xs 0]), abs([lindex $xs end]))}]
+    if {$x < [lindex $xs 0] - $tolerance || $x > [lindex $xs end] + $tolerance} {
+        fail "$x lies outside the sweep [lindex $xs 0] to [lindex $xs end]"
+    }
+    set count [llength $xs]
+    for {set index 0} {$index < $count} {incr index} {
+        if {abs([lindex $xs $index] - $x) <= $tolerance} {
+            return [lindex $ys $index]
+        }
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set x1 [lindex $xs $index]
+        if {$x1 > $x} {
+            set x0 [lindex $xs $index-1]
+            set y0 [lindex $ys $index-1]
+            set y1 [lindex $ys $index]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    fail "$x lies outside the sweep"
+}
+
+# Points of a sweep inside [low, high], edges included. The sweep must reach
+# both edges, so a short sweep fails instead of judging part of the band.
+proc emmlna::measure::band_points {freqs values low high} {
+    variable edge_tol
+    if {[llength $freqs] != [llength $values]} {
+        fail "band pick needs equal lists ([llength $freqs] and [llength $values])"
+    }
+    if {!($low <= $high)} {
+        fail "band $low to $high is empty"
+    }
+    set tol_low [expr {$edge_tol * abs($low)}]
+    set tol_high [expr {$edge_tol * abs($high)}]
+    if {[llength $freqs] == 0} {
+        fail "no points in band $low to $high"
+    }
+    require_increasing $freqs "sweep"
+    if {[lindex $freqs 0] > $low + $tol_low || [lindex $freqs end] < $high - $tol_high} {
+        fail "sweep [lindex $freqs 0] to [lindex $freqs end] does not cover band $low to $high"
+    }
+    set points {}
+    foreach freq $freqs value $values {
+        if {$freq >= $low - $tol_low && $freq <= $high + $tol_high} {
+            lappend points $freq $value
+        }
+    }
+    if {[llength $points] == 0} {
+        fail "no points in band $low to $high"
+    }
+    return $points
+}
+
+proc emmlna::measure::band_max {freqs values low high} {
+    set worst ""
+    foreach {freq value} [band_points $freqs $values $low $high] {
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst [list $value $freq]
+        }
+    }
+    return $worst
+}
+
+proc emmlna::measure::band_min {freqs values low high} {
+    set worst ""
+    foreach {freq value} [band_points $freqs $values $low $high] {
+        if {$worst eq "" || $value < [lindex $worst 0]} {
+            set worst [list $value $freq]
+        }
+    }
+    return $worst
+}
+
+# Frequency, below (direction -1) or above (+1) the reference, where a dB
+# curve first falls by drop_db under its value at the reference.
+proc emmlna::measure::falloff_frequency {freqs values_db reference drop_db direction} {
+    set target [expr {[interpolate $freqs $values_db $reference] - $drop_db}]
+    set path [list [list $reference [interpolate $freqs $values_db $reference]]]
+    set points [lmap freq $freqs value $values_db {list $freq $value}]
+    if {$direction < 0} {
+        set points [lreverse $points]
+    }
+    foreach point $points {
+        set freq [lindex $point 0]
+        if {($direction < 0 && $freq < $reference) || ($direction > 0 && $freq > $reference)} {
+            lappend path $point
+        }
+    }
+    set previous [lindex $path 0]
+    foreach point [lrange $path 1 end] {
+        lassign $previous f0 v0
+        lassign $point f1 v1
+        if {$v1 <= $target} {
+            return [expr {$f0 + ($target - $v0) * ($f1 - $f0) / ($v1 - $v0)}]
+        }
+        set previous $point
+    }
+    set side [expr {$direction < 0 ? "below" : "above"}]
+    fail "curve never falls $drop_db dB under its value at $reference $side it within the sweep"
+}
+
+# ----------------------------------------------------------------------------
+# Noise figure
+# ----------------------------------------------------------------------------
+
+proc emmlna::measure::noise_figure_db {inoise rs} {
+    variable boltzmann
+    variable t0
+    if {!($rs > 0)} {
+        fail "source resistance $rs must be positive"
+    }
+    return [db10 [expr {$inoise * $inoise / (4.0 * $boltzmann * $t0 * $rs)}]]
+}
+
+proc emmlna::measure::read_noise {path} {
+    set table [read_table $path]
+    set scale [lindex [dict get $table names] 0]
+    if {$scale ne "frequency"} {
+        fail "$path: first vector is $scale, not frequency"
+    }
+    require_increasing [vector $table frequency real] "$path: frequency"
+    vector $table inoise_spectrum real
+    vector $table onoise_spectrum real
+    return $table
+}
+
+proc emmlna::measure::noise_figure_curve {table rs} {
+    return [lmap inoise [vector $table inoise_spectrum real] {
+        noise_figure_db $inoise $rs
+    }]
+}
+
+# ----------------------------------------------------------------------------
+# Noise contributions
+# ----------------------------------------------------------------------------
+
+# Splits an ngspice generator column into its device total and generator
+# label. BSIM devices use "onoise.<device>.<label>", the others
+# "onoise_<device>_<label>".
+proc emmlna::measure::split_generator {column} {
+    variable generator_labels
+    if {[string match onoise.* $column]} {
+        set body [string range $column 7 end]
+        set separator .
+    } elseif {[string match onoise_* $column]} {
+        set body [string range $column 7 end]
+        set separator _
+    } else {
+        fail "column $column is not a noise generator"
+    }
+    set cut [string last $separator $body]
+    if {$cut > 0} {
+        set label [string range $body $cut+1 end]
+        if {$label in $generator_labels} {
+            return [list $separator [string range $body 0 $cut-1] $label]
+        }
+    }
+    return [list $separator $body ""]
+}
+
+# Instance path of a device: drops ngspice's element-letter prefix and any
+# element that lives inside a kit device subcircuit.
+proc emmlna::measure::device_path {body} {
+    variable kit_internal_patterns
+    regsub {^[a-z]\.} [string tolower $body] {} body
+    set parts [split $body .]
+    while {[llength $parts] > 1} {
+        set internal 0
+        foreach pattern $kit_internal_patterns {
+            if {[string match $pattern [lindex $parts end]]} {
+                set internal 1
+            }
+        }
+        if {!$internal} {
+            break
+        }
+        set parts [lrange $parts 0 end-1]
+    }
+    return [join $parts .]
+}
+
+proc emmlna::measure::device_name {path} {
+    return [regsub -all {[^a-z0-9]+} [string tolower $path] _]
+}
+
+# Groups generator columns by device. A device's total column is used where
+# the table has it, otherwise its generators are summed in power.
+proc emmlna::measure::noise_devices {names} {
+    set columns [lsearch -all -inline -glob $names onoise*]
+    set columns [lsearch -all -inline -not -exact $columns onoise_spectrum]
+    set columns [lsearch -all -inline -not -exact $columns onoise_total]
+
+    set totals {}
+    foreach column $columns {
+        lassign [split_generator $column] separator body label
+        if {$label ne ""} {
+            set prefix [expr {$separator eq "." ? "onoise." : "onoise_"}]
+            dict set totals $prefix$body 1
+        }
+    }
+
+    set elements {}
+    foreach column $columns {
+        lassign [split_generator $column] separator body label
+        if {[dict exists $totals $column]} {
+            dict set elements [string range $column 7 end] total $column
+        } elseif {$label ne ""} {
+            dict lappend elements $body parts $column
+        } else {
+            dict set elements $body total $column
+        }
+    }
+
+    set devices {}
+    dict for {body element} $elements {
+        set path [device_path $body]
+        if {[dict exists $element total]} {
+            dict lappend devices $path [list total [dict get $element total]]
+        } else {
+            foreach column [dict get $element parts] {
+                dict lappend devices $path [list part $column]
+            }
+        }
+    }
+    return $devices
+}
+
+# Share of each device in the output noise power at one frequency, in
+# percent. The shares must add up to onoise_spectrum, so a generator that
+# was missed or counted twice fails the step.
+proc emmlna::measure::noise_shares {table frequency} {
+    variable closure_tol
+    set freqs [vector $table frequency real]
+    set onoise [vector $table onoise_spectrum real]
+    set total [interpolate $freqs [lmap value $onoise {expr {$value * $value}}] $frequency]
+    if {!($total > 0)} {
+        fail "output noise at $frequency is zero"
+    }
+
+    set devices [noise_devices [dict get $table names]]
+    if {[dict size $devices] == 0} {
+        fail "[dict get $table path]: no noise generator columns"
+    }
+
+    set shares {}
+    set paths {}
+    set sum 0.0
+    dict for {path entries} $devices {
+        set power 0.0
+        foreach entry $entries {
+            set density [vector $table [lindex $entry 1] real]
+            set squared [lmap value $density {expr {$value * $value}}]
+            set power [expr {$power + [interpolate $freqs $squared $frequency]}]
+        }
+        set name [device_name $path]
+        if {[dict exists $paths $name]} {
+            fail "devices [dict get $paths $name] and $path share the name $name"
+        }
+        dict set paths $name $path
+        dict set shares $name [expr {100.0 * $power / $total}]
+        set sum [expr {$sum + $power}]
+    }
+
+    if {abs($sum - $total) > $closure_tol * $total} {
+        fail "noise generators add up to [format %.6g $sum] V^2/Hz at $frequency,\
+              onoise_spectrum gives [format %.6g $total]"
+    }
+    return $shares
+}
+
+# ----------------------------------------------------------------------------
+# Two-port stability
+# ----------------------------------------------------------------------------
+
+proc emmlna::measure::determinant {s11 s21 s12 s22} {
+    return [csub [cmul $s11 $s22] [cmul $s12 $s21]]
+}
+
+proc emmlna::measure::rollett_k {s11 s21 s12 s22} {
+    set delta [cabs [determinant $s11 $s21 $s12 $s22]]
+    set loop [cabs [cmul $s12 $s21]]
+    if {$loop == 0} {
+        fail "Rollett K is undefined for S12 S21 = 0"
+    }
+    set a11 [cabs $s11]
+    set a22 [cabs $s22]
+    return [expr {(1.0 - $a11 * $a11 - $a22 * $a22 + $delta * $delta) / (2.0 * $loop)}]
+}
+
+# Edwards-Sinsky mu for the load plane (output side)
+proc emmlna::measure::stability_mu {s11 s21 s12 s22} {
+    set delta [determinant $s11 $s21 $s12 $s22]
+    set denominator [expr {[cabs [csub $s22 [cmul $delta [cconj $s11]]]] \
+                               + [cabs [cmul $s12 $s21]]}]
+    if {$denominator == 0} {
+        fail "mu is undefined for this two-port"
+    }
+    set a11 [cabs $s11]
+    return [expr {(1.0 - $a11 * $a11) / $denominator}]
+}
+
+# ----------------------------------------------------------------------------
+# Time records
+# ----------------------------------------------------------------------------
+
+# Peak amplitude phasor at one frequency from the last window of a uniformly
+# sampled record. The window must hold a whole number of periods, so the
+# rectangular window rejects DC and every other harmonic.
+proc emmlna::measure::dft_phasor {times samples frequency window} {
+    variable period_tol
+    variable step_tol
+    if {[llength $times] != [llength $samples]} {
+        fail "time and sample lists differ in length"
+    }
+    set step [uniform_step $times]
+    set count [expr {round($window / $step)}]
+    if {abs($count * $step - $window) > $step_tol * $window} {
+        fail "window $window is not a whole number of steps of $step"
+    }
+    if {[llength $times] < $count} {
+        fail "record of [llength $times] samples is shorter than the $window s window"
+    }
+    set periods [expr {$count * $step * $frequency}]
+    if {abs($periods - round($periods)) > $period_tol} {
+        fail "window holds $periods periods of $frequency Hz, not a whole number"
+    }
+
+    set re 0.0
+    set im 0.0
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    foreach time [lrange $times end-[expr {$count - 1}] end] \
+            sample [lrange $samples end-[expr {$count - 1}] end] {
+        set re [expr {$re + $sample * cos($omega * $time)}]
+        set im [expr {$im - $sample * sin($omega * $time)}]
+    }
+    return [list [expr {2.0 * $re / $count}] [expr {2.0 * $im / $count}]]
+}
+
+proc emmlna::measure::tone_gain_db {vs_amplitude out_amplitude} {
+    return [db20 [expr {$out_amplitude / ($vs_amplitude / 2.0)}]]
+}
+
+# Available power of a source of open-circuit amplitude vs into r, in dBm
+proc emmlna::measure::available_dbm {vs_amplitude r} {
+    return [dbm [expr {$vs_amplitude * $vs_amplitude / (8.0 * $r)}]]
+}
+
+proc emmlna::measure::delivered_dbm {amplitude r} {
+    return [dbm [expr {$amplitude * $amplitude / (2.0 * $r)}]]
+}
+
+# Input power where the gain first falls compression_db under the gain of
+# the lowest level, linear in dB between the two levels around it
+proc emmlna::measure::p1db_input {input_dbm gain_db {compression_db 1.0}} {
+    if {[llength $input_dbm] != [llength $gain_db]} {
+        fail "P1dB needs one gain for each input level"
+    }
+    if {[llength $input_dbm] < 2} {
+        fail "P1dB needs at least two input levels"
+    }
+    require_increasing $input_dbm "input power"
+    set target [expr {[lindex $gain_db 0] - $compression_db}]
+    for {set index 1} {$index < [llength $gain_db]} {incr index} {
+        set g1 [lindex $gain_db $index]
+        if {$g1 <= $target} {
+            set g0 [lindex $gain_db $index-1]
+            set p0 [lindex $input_dbm $index-1]
+            set p1 [lindex $input_dbm $index]
+            return [expr {$p0 + ($target - $g0) * ($p1 - $p0) / ($g1 - $g0)}]
+        }
+    }
+    fail "gain never falls $compression_db dB under its small-signal value\
+          [format %.4g [lindex $gain_db 0]] dB (last level [lindex $input_dbm end] dBm)"
+}
+
+# Largest absolute excursion from the first sample, so a pulse and its
+# mirror give the same peak
+proc emmlna::measure::peak_excursion {samples} {
+    if {[llength $samples] == 0} {
+        fail "peak of an empty record"
+    }
+    set start [lindex $samples 0]
+    set peak 0.0
+    foreach sample $samples {
+        set peak [expr {max($peak, abs($sample - $start))}]
+    }
+    return $peak
+}
+
+proc emmlna::measure::samples_from {times samples start} {
+    set kept {}
+    foreach time $times sample $samples {
+        if {$time >= $start} {
+            lappend kept $sample
+        }
+    }
+    return $kept
+}
+
+# Time after start of the last sample outside final +- tolerance (relative),
+# zero when none lies outside after start
+proc emmlna::measure::settle_time {times values final tolerance start} {
+    if {$final == 0} {
+        fail "settle band of a zero final value"
+    }
+    set band [expr {abs($final) * $tolerance}]
+    set last ""
+    foreach time $times value $values {
+        if {abs($value - $final) > $band} {
+            set last $time
+        }
+    }
+    if {$last eq "" || $last <= $start} {
+        return 0.0
+    }
+    return [expr {$last - $start}]
+}

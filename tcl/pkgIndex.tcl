@@ -1,0 +1,6 @@
+# ============================================================================
+# pkgIndex.tcl
+# Package index for the emmlna Tcl library
+# ============================================================================
+
+package ifneeded emmlna::measure 1.0 [list source [file join $dir emmlna_measure.tcl]]

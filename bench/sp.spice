@@ -48,11 +48,11 @@ wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 
 noise v(rfoutn) vsn lin 20 3.1e9 5e9 1
 setplot noise1
-wrdata noise.dat inoise_spectrum onoise_spectrum
-wrdata noise_parts.dat all
+wrdata noise.dat inoise_spectrum onoise_spectrum all
 
-* OUT1 node capacitance at 4 GHz, with the RL1 and Lp1 branch taken out by
-* the coil's own current
+* OUT1 node capacitance at 4 GHz: the probe's current less what flows into
+* the RL1 and Lp1 branch and into the Rf feedback, each taken from the
+* voltage across a known series resistor (the coil's Rs, Rf's head)
 alter vsn acmag = 0
 alter iprobe acmag = 1
 ac lin 1 4e9 4e9
@@ -60,7 +60,9 @@ let w = 2 * pi * 4e9
 let rs_lp1 = @r.xdutn.xlp1.rs[resistance]
 let rp_lp1 = @r.xdutn.xlp1.rp[resistance]
 let i_lp1 = (v(xdutn.lp1) - v(xdutn.xlp1.mid)) / rs_lp1 + v(xdutn.lp1) / rp_lp1
-let y_out1 = (1 - i_lp1) / v(xdutn.out1)
+let rhead_rf = @r.xdutn.xcore.xs1.xrf.rhead[resistance]
+let i_rf = (v(xdutn.out1) - v(xdutn.xcore.xs1.xrf.rb)) / rhead_rf
+let y_out1 = (1 - i_lp1 - i_rf) / v(xdutn.out1)
 let out1_cap = imag(y_out1) / w * 1e15
 echo "out1_cap_ff = $&out1_cap"
 .endc

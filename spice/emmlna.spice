@@ -9,14 +9,20 @@
 .param l_g   = 1.5n
 .param l_p1  = 4n
 .param l_s12 = 1n
-.param l_p2  = 1n
+.param l_p2  = 3n
 
 .subckt emmlna RFIN RFOUT IREF VDD VSS
 XCORE  RFG  RFOUT IREF LP1 OUT1 IN2 OUT2 IN3 VDD VSS  emmlna_core
 
-* coils
+* Lg 1.5 nH: tunes M1's gate capacitance near the top of the band
 XLG    RFIN RFG   emmlna_coil l={l_g}
+
+* Lp1 4 nH: shunt peaking of RL1 against OUT1's 0.3 pF, S21 flat to 5 GHz
 XLP1   LP1  VDD   emmlna_coil l={l_p1}
+
+* Ls12 1 nH: splits OUT1 from stage 2's input capacitance
 XLS12  OUT1 IN2   emmlna_coil l={l_s12}
+
+* Lp2 3 nH: series peaking into the buffer, holds S21 up to 7 GHz for the pulse
 XLP2   OUT2 IN3   emmlna_coil l={l_p2}
 .ends emmlna

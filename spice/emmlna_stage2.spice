@@ -10,9 +10,8 @@
 * Cc2n 1 pF: 25 x 20 um, about 15x M4's gate; bottom plate on IN2
 XCc2n  G4    IN2   sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
-* Cc2p 2 pF: 2 x 25 x 20 um, about 10x M3's gate; bottom plate on IN2
-XCc2pa G3    IN2   sky130_fd_pr__cap_mim_m3_1 w=25 l=20
-XCc2pb G3    IN2   sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+* Cc2p 1 pF: 25 x 20 um, about 6x M3's gate, and 20 ns with Rls; bottom plate on IN2
+XCc2p  G3    IN2   sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
 * ----------------------------------------------------------------------------
 * M4 gate bias
@@ -21,13 +20,13 @@ XCc2pb G3    IN2   sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 XCb2a  VB2   VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCb2b  VB2   VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* Rb4 about 8 kohm: keeps the bypass off the RF gate
-XRb4   VB2   G4    VSS  sky130_fd_pr__res_high_po w=0.35 l=7
+* Rb4 about 12 kohm: keeps the bypass off the RF gate, 12 ns with Cc2n
+XRb4   VB2   G4    VSS  sky130_fd_pr__res_high_po w=0.35 l=11
 
 * ----------------------------------------------------------------------------
 * Current-reuse stack
 * ----------------------------------------------------------------------------
-* M3 W 140: gm near 11 mS at 1.5 mA, the most width OUT1's capacitance allows
+* M3 W 140: gm near 11 mS at 1.5 mA, input capacitance within OUT1's budget
 XM3    OUT2  G3    VDD  VDD  sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28
 +      ad=20.3 as=21.75 pd=148.1 ps=158.7
 
@@ -45,15 +44,17 @@ XM4    OUT2  G4    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=9
 * Rls about 20 kohm: sets the drop, and its RF current is negligible
 XRls   OUT2  G3    VSS  sky130_fd_pr__res_high_po w=0.35 l=19
 
-* Mls W 0.42: a 1/107 copy of M4 on VB2, so the drop tracks M4's bias
-XMls   G3    VB2   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mls W 0.84: a small copy of M4 on VB2 (about 12 uA), so the drop tracks M4's bias
+XMls   G3    VB2   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1
++      ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
 * Shunt feedback
 * ----------------------------------------------------------------------------
-* Rf2 about 1 kohm: sets A2 and flattens the output pole
-XRf2   IN2   FB2   VSS  sky130_fd_pr__res_high_po w=1.41 l=3.1
+* Rf2 about 420 ohm: sets A2 and flattens the output pole, and keeps the
+* chain's gain low enough for P1dB at ss_cold. Near 250 ohm it would load
+* OUT1 with Rf2 / (1 + A2), about 90 ohm, and cost more in A1 than it saves.
+XRf2   IN2   FB2   VSS  sky130_fd_pr__res_high_po w=1.41 l=0.6
 
 * Cf2 1 pF: DC block only; bottom plate on OUT2, away from IN2
 XCf2   FB2   OUT2  sky130_fd_pr__cap_mim_m3_1 w=25 l=20
@@ -61,9 +62,9 @@ XCf2   FB2   OUT2  sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 * ----------------------------------------------------------------------------
 * Estimated wire loads and MIM bottom plates (estimates, not extracted)
 * ----------------------------------------------------------------------------
-Cw_in2   IN2   VSS  40f
+Cw_in2   IN2   VSS  30f
 Cw_g3    G3    VSS  10f
 Cw_g4    G4    VSS  5f
-Cw_out2  OUT2  VSS  25f
+Cw_out2  OUT2  VSS  20f
 Cw_fb2   FB2   VSS  3f
 .ends emmlna_stage2

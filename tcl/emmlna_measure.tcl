@@ -1,6 +1,5 @@
 # ============================================================================
-# emmlna_measure.tcl
-# Figures from the ngspice tables of the emmlna benches
+# emmlna_measure.tcl  figures from the ngspice tables of the benches
 # ============================================================================
 
 package require Tcl 8.6
@@ -16,14 +15,12 @@ namespace eval emmlna::measure {
     variable period_tol    1e-3
     variable closure_tol   1e-3
 
-    # Suffixes that ngspice appends to a device's total for each of its
-    # noise generators (resistor, diode, BJT, BSIM4)
+    # Suffixes that ngspice 45 was seen to append to a device's total for
+    # each generator (resistor, diode, BJT, BSIM4). A label missing here
+    # makes the noise shares fail their closure check.
     variable generator_labels {
-        thermal 1overf shot flicker
-        id ig igs igd igb igidl igisl
-        rd rs rg rb rc re ib ic
+        thermal 1overf id rd rs rg ib ic rb rc re igs igd igb
         rbps rbpd rbpb rbsb rbdb
-        corl
     }
 
     # Elements inside the kit's device subcircuits, folded into the instance
@@ -174,10 +171,6 @@ proc emmlna::measure::dbm {watts} {
 # ----------------------------------------------------------------------------
 # Complex numbers, kept as {re im}
 # ----------------------------------------------------------------------------
-
-proc emmlna::measure::complex {re {im 0.0}} {
-    return [list [expr {double($re)}] [expr {double($im)}]]
-}
 
 proc emmlna::measure::cadd {a b} {
     lassign $a ar ai
@@ -583,7 +576,11 @@ proc emmlna::measure::noise_devices {names} {
         if {[dict exists $totals $column]} {
             dict set elements [string range $column 7 end] total $column
         } elseif {$label ne ""} {
-            dict lappend elements $body parts $column
+            set parts {}
+            if {[dict exists $elements $body parts]} {
+                set parts [dict get $elements $body parts]
+            }
+            dict set elements $body parts [linsert $parts end $column]
         } else {
             dict set elements $body total $column
         }
@@ -692,7 +689,7 @@ proc emmlna::measure::dft_phasor {times samples frequency window} {
     }
     set step [uniform_step $times]
     set count [expr {round($window / $step)}]
-    if {abs($count * $step - $window) > $step_tol * $window} {
+    if {abs($count * $step - $window) > $step_tol * $step} {
         fail "window $window is not a whole number of steps of $step"
     }
     if {[llength $times] < $count} {

@@ -1,6 +1,5 @@
 # ============================================================================
-# pkgIndex.tcl
-# Package index for the emmlna Tcl library
+# pkgIndex.tcl        package index of the emmlna Tcl library
 # ============================================================================
 
 package ifneeded emmlna::measure 1.0 [list source [file join $dir emmlna_measure.tcl]]

@@ -1,6 +1,5 @@
 # ============================================================================
-# post_p1db.tcl
-# Input 1 dB compression point of the p1db bench
+# post_p1db.tcl       input 1 dB compression point
 # ============================================================================
 
 set library [file dirname [file normalize [info script]]]

@@ -1,6 +1,5 @@
 # ============================================================================
-# post_pulse.tcl
-# Monocycle output peak against the S21 prediction
+# post_pulse.tcl      monocycle peak against the S21 prediction
 # ============================================================================
 
 set library [file dirname [file normalize [info script]]]

@@ -1,6 +1,5 @@
 # ============================================================================
-# post_sp.tcl
-# S-parameter, stability and noise figures of the sp bench
+# post_sp.tcl         S-parameter, stability and noise figures
 # ============================================================================
 
 set library [file dirname [file normalize [info script]]]
@@ -61,12 +60,16 @@ run_post [info script] {
         mu_min            [lindex [band_min $freqs $mu_curve $stable_low $stable_high] 0] \
         s21_4g_db         [interpolate $freqs $s21_db $reference] \
         s21_ripple_db     [expr {$s21_max - $s21_min}] \
-        s21_f3db_low_ghz  [expr {[falloff_frequency $freqs $s21_db $reference 3.0 -1] / 1e9}] \
+        s21_1g_db         [interpolate $freqs $s21_db 1e9] \
+        s21_7g_db         [interpolate $freqs $s21_db 7e9] \
         s21_f3db_high_ghz [expr {[falloff_frequency $freqs $s21_db $reference 3.0 1] / 1e9}] \
         nf_min_db         [lindex [band_min $noise_freqs $nf_db $band_low $band_high] 0] \
     ]
+    # the two-port copy's devices are silent in the noise run
     foreach {name share} [lsort -stride 2 -index 1 -real -decreasing $shares] {
-        dict set figures noise_share_${name}_pct $share
+        if {$share > 0.0} {
+            dict set figures noise_share_${name}_pct $share
+        }
     }
     print_figures $figures
 }

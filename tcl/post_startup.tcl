@@ -1,6 +1,5 @@
 # ============================================================================
-# post_startup.tcl
-# Supply settling, power and quiet output after start-up
+# post_startup.tcl    supply settling, power and quiet output
 # ============================================================================
 
 set library [file dirname [file normalize [info script]]]

@@ -1,6 +1,5 @@
 # ============================================================================
-# post_tone.tcl
-# Transient tone gain of the tone bench
+# post_tone.tcl       transient tone gain at 4 GHz
 # ============================================================================
 
 set library [file dirname [file normalize [info script]]]

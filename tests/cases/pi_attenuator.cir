@@ -1,10 +1,9 @@
 Matched pi attenuator between 50 ohm ports, noise at 85 C
 * ============================================================================
-* pi_attenuator.cir
-* Matched pi attenuator for the noise figure tests
+* pi_attenuator.cir   matched pi attenuator for the noise figure tests
 * ============================================================================
 
-* Run with -D loss_db=<dB> -D hold_attenuator=<0|1>.
+* loss_db and hold_attenuator are set by ngspice's -D option
 
 .param loss_db  = 3
 .param gain     = {10**(-loss_db/20)}

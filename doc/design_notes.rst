@@ -39,14 +39,28 @@ bench, tt), and every later figure comes from ``signoff sim`` or ``signoff run``
 3.1 Noise figure above budget
 ------------------------------
 
-The first cut (M1 at 5.5 mA, Rf 400 ohm, M1c W 160) gave NF 4.6 dB at 5 GHz
-and tt, where the budget is 3.8 dB. M1's channel noise (33%), Rf (12%) and M1c
-(6%) took most of it. A sweep of the whole chain moved the design to M1 at 6 mA
-(the power that the buffer sink replica freed), Rf 600 ohm and M1c W 240, which
-gives 4.08 dB (sp bench, tt, schematic). The remaining gap to the budget is
-listed, not closed.
+The first cut (M1 W 480 at 5.5 mA, Rf 400 ohm, M1c W 160) gave NF 4.6 dB at
+5 GHz and tt, where the budget is 3.8 dB, and 4.98 dB at ss_hot. M1's channel
+noise (33%), Rf (12%) and M1c (6%) took most of it. Raising M1's current to
+6 mA, Rf to 600 ohm and M1c to W 240 gave 4.26 dB at tt. A sweep of M1's width
+at 6 mA then showed that the wide M1 of the plan lost more at 5 GHz through its
+gate capacitance than it gained in gm: W 320 with M1c W 200 gives 3.77 dB at tt
+and 4.39 dB at ss_hot (signoff run, sp bench, schematic), against 4.26 and
+4.98 dB at W 480.
 
-3.2 Start-up held up by the gate network
+3.2 Headroom of M1c at ss_cold
+-------------------------------
+
+With 6 mA through RL1 at the high resistor corner, OUT1 sits at 0.64 V at
+ss_cold, not the 0.88 V of the plan's headroom table. The wide-swing bias was
+moved to hold M1's drain near 0.34 V at ss_cold (VBC's resistor cut from
+15 kohm to 10 kohm), which raised the P1dB at ss_cold from -24.9 dBm to
+-24.3 dBm (p1db bench, schematic). A lower stage-2 gain (Rf2 near 420 ohm,
+see 4.1) and a 3 nH Lp2 then brought it to -23.1 dBm. M1c still keeps less than the plan's 0.3 V
+over saturation under a 0.15 V swing there; the P1dB row is met, and the
+crossing runs that would show the margin are not made yet.
+
+3.3 Start-up held up by the gate network
 -----------------------------------------
 
 With a 6 kohm VB1 feed, a 10 kohm gate resistor and a 2 pF Cf, M1's gate
@@ -54,8 +68,8 @@ charged with a time constant near 200 ns, because Cin (5 pF) and Cf multiplied
 by stage 1's DC gain of about 10 hang on it. The supply current reached 1% of
 its final value 1075 ns after the ramp at ss_cold (startup bench). Cf was cut
 to 1 pF (51 ohm at 3.1 GHz against Rf's 600), the VB1 feed to 1 kohm with a
-14.4 pF bypass (14 ns), and the gate resistor to 2 kohm, which gives 348 ns at
-tt and 531 ns at ss_cold.
+14.4 pF bypass (14 ns), and the gate resistor to 2 kohm, which gives 375 ns at
+tt and 523 ns at ss_cold in this release (signoff run, startup bench).
 
 4 Stage 2 and buffer
 ====================
@@ -65,9 +79,13 @@ tt and 531 ns at ss_cold.
 
 Feedback strong enough for a flat 7 dB in stage 2 (Rf2 near 250 ohm) makes
 stage 2's input Rf2 / (1 + A2), about 90 ohm, which pulled A1 down to 9.3 dB
-and S21 to 10.1 dB. A load at OUT2 instead of feedback was tried and gave
-15.2 dB, but the feedback form with Rf2 near 620 ohm gives a higher S21, a
-better pulse figure and a flatter gain, so it was kept (A2 near 9 dB).
+and S21 to 10.1 dB in a scratch run. A load at OUT2 instead of feedback was
+tried and gave 15.2 dB, but the feedback form kept the gain flatter and the
+pulse figure closer. Rf2 was next near 620 ohm, where the chain's gain of
+about 20 dB pushed the output into the buffer's sink ceiling and P1dB to
+-24.9 dBm at ss_cold, and the monocycle peak fell 2.0 dB short at ss_hot.
+Rf2 near 420 ohm with a 3 nH Lp2 gives about 18 dB, P1dB -23.1 dBm at ss_cold
+and a peak error of -0.54 dB at ss_hot (signoff run, schematic).
 
 4.2 OUT2 too low with a plain self-bias
 ---------------------------------------
@@ -114,7 +132,17 @@ simulation.
 The master cascode, gated from VBC, gave the bias a second operating point with
 no current. Its gate now comes from IREF through a wide lvt cascode.
 
-5.4 VB2 loop
+5.4 Reference coupling
+----------------------
+
+VB1 is taken from the IREF pin itself, and every NMOS copy gated by IREF
+(the PMOS master, the VB2 sink, the comparator's tail and balance sinks)
+copies M1R. Resizing M1R for M1's new width first raised every branch and
+put supply power at 29.2 mW at tt (signoff run, startup bench). Each NMOS
+gated by IREF is now scaled with M1R, which brought the supply power back to
+22.96 mW.
+
+5.5 VB2 loop
 ------------
 
 Two self-biased replica stacks with a comparator latched at ff_cold, with the
@@ -132,4 +160,4 @@ and long matched balance sinks. With IREF absent, power-up charge held VB2 near
 The first stage-2 and buffer cut had gate feeds of 20 kohm into 2 pF (40 ns),
 and stage 1's first gate feed was 10 kohm into more than 7 pF. Every feed was
 brought into the 10 to 25 ns range of the plan, except M1's gate feed, which
-sees the Miller-multiplied Cf in start-up as described in 3.2.
+sees the Miller-multiplied Cf in start-up as described in 3.3.

@@ -1,0 +1,55 @@
+# ============================================================================
+# plot_pulse.tcl      monocycle in and out of one pulse run
+# ============================================================================
+# Usage: tclsh tcl/plot_pulse.tcl RUN_DIR OUT.png CORNER
+# Draws the source's open-circuit voltage over two and the output.
+
+set library [file dirname [file normalize [info script]]]
+lappend auto_path $library
+package require emmlna::measure
+namespace import emmlna::measure::*
+
+lassign $argv dir png corner
+if {$png eq ""} {
+    puts stderr "usage: plot_pulse.tcl RUN_DIR OUT.png CORNER"
+    exit 2
+}
+
+if {[catch {
+    set table [read_table [file join $dir pulse.dat]]
+    set times [vector $table time real]
+    set source [vector $table v(vs) real]
+    set output [vector $table v(rfout) real]
+} message]} {
+    puts stderr "plot_pulse.tcl: $message"
+    exit 1
+}
+
+# incident wave (half the open-circuit voltage) and output, in mV
+set curves [file join $dir pulse_curves.dat]
+set channel [open $curves w]
+puts $channel "# time_ns incident_mv output_mv"
+foreach t $times a $source b $output {
+    puts $channel [format "%.5f %.4f %.4f" [expr {$t * 1e9}] [expr {$a * 500}] [expr {$b * 1e3}]]
+}
+close $channel
+
+file mkdir [file dirname $png]
+set script [string map [list @PNG@ $png @DAT@ $curves @CORNER@ $corner] {
+set terminal pngcairo size 800,360 font ",10"
+set output "@PNG@"
+set title "emmlna schematic, pulse bench, corner @CORNER@"
+set grid
+set xlabel "time (ns)"
+set ylabel "mV"
+set xrange [0:1.5]
+plot "@DAT@" using 1:2 with lines lw 2 title "incident wave into 50 ohm", \
+     "" using 1:3 with lines lw 2 title "output into 50 ohm"
+}]
+set channel [open "|gnuplot" w]
+puts $channel $script
+if {[catch {close $channel} message]} {
+    puts stderr "plot_pulse.tcl: gnuplot: $message"
+    exit 1
+}
+puts "wrote $curves and $png"

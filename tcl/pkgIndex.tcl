@@ -3,3 +3,4 @@
 # ============================================================================
 
 package ifneeded emmlna::measure 1.0 [list source [file join $dir emmlna_measure.tcl]]
+package ifneeded emmlna::plot    1.0 [list source [file join $dir emmlna_plot.tcl]]

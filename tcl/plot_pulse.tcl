@@ -7,13 +7,10 @@
 set library [file dirname [file normalize [info script]]]
 lappend auto_path $library
 package require emmlna::measure
-namespace import emmlna::measure::*
+package require emmlna::plot
+namespace import emmlna::measure::* emmlna::plot::*
 
-lassign $argv dir png corner
-if {$png eq ""} {
-    puts stderr "usage: plot_pulse.tcl RUN_DIR OUT.png CORNER"
-    exit 2
-}
+lassign [plot_arguments [info script] $argv] dir png corner
 
 if {[catch {
     set table [read_table [file join $dir pulse.dat]]
@@ -34,8 +31,7 @@ foreach t $times a $source b $output {
 }
 close $channel
 
-file mkdir [file dirname $png]
-set script [string map [list @PNG@ $png @DAT@ $curves @CORNER@ $corner] {
+set template {
 set terminal pngcairo size 800,360 font ",10"
 set output "@PNG@"
 set title "emmlna schematic, pulse bench, corner @CORNER@"
@@ -45,11 +41,6 @@ set ylabel "mV"
 set xrange [0:1.5]
 plot "@DAT@" using 1:2 with lines lw 2 title "incident wave into 50 ohm", \
      "" using 1:3 with lines lw 2 title "output into 50 ohm"
-}]
-set channel [open "|gnuplot" w]
-puts $channel $script
-if {[catch {close $channel} message]} {
-    puts stderr "plot_pulse.tcl: gnuplot: $message"
-    exit 1
 }
+run_gnuplot [info script] $template [list @PNG@ $png @DAT@ $curves @CORNER@ $corner]
 puts "wrote $curves and $png"

@@ -7,13 +7,10 @@
 set library [file dirname [file normalize [info script]]]
 lappend auto_path $library
 package require emmlna::measure
-namespace import emmlna::measure::*
+package require emmlna::plot
+namespace import emmlna::measure::* emmlna::plot::*
 
-lassign $argv dir png corner
-if {$png eq ""} {
-    puts stderr "usage: plot_sp.tcl RUN_DIR OUT.png CORNER"
-    exit 2
-}
+lassign [plot_arguments [info script] $argv] dir png corner
 
 if {[catch {
     set sp [read_table [file join $dir sp.dat]]
@@ -44,8 +41,7 @@ foreach f $noise_freqs n $nf {
 close $channel
 
 # plot
-file mkdir [file dirname $png]
-set script [string map [list @PNG@ $png @DAT@ $curves @CORNER@ $corner] {
+set template {
 set terminal pngcairo size 800,560 font ",10"
 set output "@PNG@"
 set multiplot layout 2,1 title "emmlna schematic, sp bench, corner @CORNER@"
@@ -66,11 +62,6 @@ unset object 1
 plot "@DAT@" index 1 using 1:2 with linespoints lw 2 title "NF", \
      5 with lines dt 2 lc rgb "gray" title "limit"
 unset multiplot
-}]
-set channel [open "|gnuplot" w]
-puts $channel $script
-if {[catch {close $channel} message]} {
-    puts stderr "plot_sp.tcl: gnuplot: $message"
-    exit 1
 }
+run_gnuplot [info script] $template [list @PNG@ $png @DAT@ $curves @CORNER@ $corner]
 puts "wrote $curves and $png"

@@ -1,0 +1,32 @@
+# ============================================================================
+# emmlna_plot.tcl     command line and gnuplot pipe of the plot scripts
+# ============================================================================
+
+package require Tcl 8.6
+package provide emmlna::plot 1.0
+
+namespace eval emmlna::plot {
+    namespace export plot_arguments run_gnuplot
+}
+
+# RUN_DIR OUT.png CORNER, or a usage message and exit 2
+proc emmlna::plot::plot_arguments {script arguments} {
+    lassign $arguments dir png corner
+    if {$corner eq ""} {
+        puts stderr "usage: [file tail $script] RUN_DIR OUT.png CORNER"
+        exit 2
+    }
+    return [list $dir $png $corner]
+}
+
+# Draws a gnuplot script with its @KEY@ fields filled in. A gnuplot error
+# ends the script with exit 1.
+proc emmlna::plot::run_gnuplot {script template fields} {
+    file mkdir [file dirname [dict get $fields @PNG@]]
+    set channel [open "|gnuplot" w]
+    puts $channel [string map $fields $template]
+    if {[catch {close $channel} message]} {
+        puts stderr "[file tail $script]: gnuplot: $message"
+        exit 1
+    }
+}

@@ -17,7 +17,7 @@ XCORE  RFG  RFOUT IREF LP1 OUT1 IN2 OUT2 IN3 VDD VSS  emmlna_core
 * Lg 1.5 nH: tunes M1's gate capacitance near the top of the band
 XLG    RFIN RFG   emmlna_coil l={l_g}
 
-* Lp1 4 nH: shunt peaking of RL1 against OUT1's 0.3 pF, S21 flat to 5 GHz
+* Lp1 4 nH: shunt peaking of RL1 against OUT1's capacitance, S21 flat to 5 GHz
 XLP1   LP1  VDD   emmlna_coil l={l_p1}
 
 * Ls12 1 nH: splits OUT1 from stage 2's input capacitance

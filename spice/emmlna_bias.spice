@@ -14,7 +14,7 @@
 * ----------------------------------------------------------------------------
 * Reference pair, VB1
 * ----------------------------------------------------------------------------
-* VB1 is taken from the IREF pin itself, so M1 copies IREF at 1:60 with no
+* VB1 is taken from the IREF pin itself, so M1 copies IREF near 60:1 with no
 * mirror in between.
 * The pin sits at M1's Vgs, well under the 1.1 V that the source needs.
 

@@ -33,7 +33,7 @@ XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.69 l=3.1
 * Cascode pair
 * ----------------------------------------------------------------------------
 * M1 W 320: 6 mA at 19 uA/um. A wider M1 gains gm but its gate capacitance
-* costs more NF at 5 GHz (W 480 gave 4.26 dB at tt against 3.54 dB here).
+* costs more NF at 5 GHz (W 480 gave 4.26 dB at tt against 3.77 dB here).
 XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
 +      ad=46.4 as=47.85 pd=338.56 ps=349.14
 
@@ -49,11 +49,11 @@ XCbcb  VBC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * ----------------------------------------------------------------------------
 * Load and feedback
 * ----------------------------------------------------------------------------
-* RL1 about 135 ohm: A1 near 15 dB with Lp1 peaking, OUT1 0.8 V over ground at tt
+* RL1 about 135 ohm: gain with Lp1 peaking, OUT1 near 0.96 V at tt, 0.64 V at ss_cold
 XRL1   OUT1 LP1   VSS  sky130_fd_pr__res_high_po w=5.73 l=1.1
 
-* Rf about 600 ohm: with gm1 near 75 mS and the Lg tuning it still matches
-* 50 ohm, and its noise share falls from 12% (400 ohm) to 8%
+* Rf about 600 ohm: with M1 at 6 mA and the Lg tuning it still matches
+* 50 ohm, and its noise share at 5 GHz falls from 12% (400 ohm) to 10%
 XRf    OUT1 FB    VSS  sky130_fd_pr__res_high_po w=2.85 l=4.0
 
 * Cf 1 pF: DC block only, 51 ohm at 3.1 GHz against Rf's 600. Stage 1's DC

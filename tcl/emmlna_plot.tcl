@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide emmlna::plot 1.0
 
 namespace eval emmlna::plot {
-    namespace export plot_arguments run_gnuplot
+    namespace export plot_arguments read_inputs run_gnuplot
 }
 
 # RUN_DIR OUT.png CORNER, or a usage message and exit 2
@@ -17,6 +17,15 @@ proc emmlna::plot::plot_arguments {script arguments} {
         exit 2
     }
     return [list $dir $png $corner]
+}
+
+# Runs the body that reads a run's tables in the caller. A missing or
+# garbled table ends the script with exit 1.
+proc emmlna::plot::read_inputs {script body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "[file tail $script]: $message"
+        exit 1
+    }
 }
 
 # Draws a gnuplot script with its @KEY@ fields filled in. A gnuplot error

@@ -12,14 +12,11 @@ namespace import emmlna::measure::* emmlna::plot::*
 
 lassign [plot_arguments [info script] $argv] dir png corner
 
-if {[catch {
+read_inputs [info script] {
     set table [read_table [file join $dir pulse.dat]]
     set times [vector $table time real]
     set source [vector $table v(vs) real]
     set output [vector $table v(rfout) real]
-} message]} {
-    puts stderr "plot_pulse.tcl: $message"
-    exit 1
 }
 
 # incident wave (half the open-circuit voltage) and output, in mV

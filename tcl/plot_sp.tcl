@@ -12,7 +12,7 @@ namespace import emmlna::measure::* emmlna::plot::*
 
 lassign [plot_arguments [info script] $argv] dir png corner
 
-if {[catch {
+read_inputs [info script] {
     set sp [read_table [file join $dir sp.dat]]
     set freqs [vector $sp frequency real]
     set s11 [db20_list [cabs_list [vector $sp S_1_1 complex]]]
@@ -21,9 +21,6 @@ if {[catch {
     set noise [read_noise [file join $dir noise.dat]]
     set noise_freqs [vector $noise frequency real]
     set nf [noise_figure_curve $noise 50]
-} message]} {
-    puts stderr "plot_sp.tcl: $message"
-    exit 1
 }
 
 # curve table

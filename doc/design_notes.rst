@@ -6,8 +6,11 @@ emmlna design notes
 =========
 
 Each design failure met while building the first cut of emmlna is kept here
-with its cause and its fix. Figures come from the schematic with estimated wire
-loads, from ngspice runs named beside them.
+with its cause and its fix. Every figure is from the schematic with estimated
+wire loads. Figures named with a signoff run or bench come from ``signoff run``
+or ``signoff sim``. The others come from the scratch block benches of the first
+cut, run in plain ngspice without the kit's compatibility mode (see 2.2), and
+are indicative only.
 
 2 Measurement
 =============

@@ -2,11 +2,15 @@
 # Makefile    emmlna simulation, tests and sign-off
 # ============================================================================
 
-CORNER ?= tt
-CONFIG := signoff/emmlna.toml
-SIMDIR  = build/signoff/emmlna.sim.$(1)/spec/$(1)/$(CORNER)
+CORNER  ?= tt
+CONFIG  := signoff/emmlna.toml
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
+SIMDIR   = build/signoff/emmlna.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all deps sim p1db pulse tone startup test unit signoff clean
+STAGES  := emmlna_stage1 emmlna_stage2 emmlna_buffer
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all deps sim p1db pulse tone startup layout test unit signoff clean
 
 all: test
 
@@ -39,14 +43,28 @@ startup: deps
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
+# Layout of the three signal stages
+# ----------------------------------------------------------------------------
+layout: $(STAGES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 unit:
 	tclsh tests/all.tcl
 
-signoff: deps
+# every configuration runs whole, and the first failure ends the target
+signoff: deps layout
 	cat signoff/pending
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 test: unit signoff
 

@@ -6,7 +6,7 @@
 .include emmlna_core.spice
 
 * coil values, also read by the benches
-.param l_g   = 1.5n
+.param l_g   = 2n
 .param l_p1  = 4n
 .param l_s12 = 1n
 .param l_p2  = 3n
@@ -14,7 +14,8 @@
 .subckt emmlna RFIN RFOUT IREF VDD VSS
 XCORE  RFG  RFOUT IREF LP1 OUT1 IN2 OUT2 IN3 VDD VSS  emmlna_core
 
-* Lg 1.5 nH: tunes M1's gate capacitance near the top of the band
+* Lg 2 nH: tunes out the input's capacitance at the low band edge, where S11
+* was worst
 XLG    RFIN RFG   emmlna_coil l={l_g}
 
 * Lp1 4 nH: shunt peaking of RL1 against OUT1's capacitance, S21 flat to 5 GHz

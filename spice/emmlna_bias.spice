@@ -1,109 +1,104 @@
 * ============================================================================
 * emmlna_bias.spice    replica bias for all three stages
 * ============================================================================
-* Every NMOS gated by IREF copies M1R, so its width scales with M1R's.
-* The kit's models are binned by total W. A replica sits in the bin of the
-* device that it copies (W of 7 um or more) where the current allows it.
-* Narrower replicas are kept at W 1 to 3 um, a bin that tracks the wide
-* devices within about 5% over the corners, and their ratios were set in
-* simulation. Do not use W 3 to 5 um for a replica, because that bin is off
-* by up to 50% at ff_cold.
+* Every replica is one finger of the device that it copies, with that
+* device's finger width, length and drain voltage, and every NMOS that sets
+* a current from IREF is one M1 finger. Replicas of another finger width
+* drifted by up to 30% against their devices over the corners.
 
 .subckt emmlna_bias IREF VB1 VBC VB2 VBN VBNC VDD VSS
 
 * ----------------------------------------------------------------------------
-* Reference pair, VB1
+* Reference diode, VB1
 * ----------------------------------------------------------------------------
-* VB1 is taken from the IREF pin itself, so M1 copies IREF near 60:1 with no
-* mirror in between.
-* The pin sits at M1's Vgs, well under the 1.1 V that the source needs.
+* VB1 is taken from the IREF pin itself, so M1 copies IREF with no mirror in
+* between. The pin sits at M1's Vgs, well under the 1.1 V that the source needs.
 
-* M1R W 5.67: near 1/56 of M1, ratio set in simulation for 6 mA in M1
-XM1R     REF_D    IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5.67 l=0.15 nf=2
-+        ad=0.822 as=1.644 pd=6.25 ps=12.5
+* M1R: one M1 finger, so M1 carries IREF times its finger count
+XM1R     REF_D    IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
++        ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* M1CRA to M1CRC 3 x 2.1: W 1 to 3 um devices near M1c's Vgs, so REF_D sits at M1's drain
-XM1CRA   IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
-+        ad=0.609 as=0.609 pd=4.78 ps=4.78
-XM1CRB   IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
-+        ad=0.609 as=0.609 pd=4.78 ps=4.78
-XM1CRC   IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
-+        ad=0.609 as=0.609 pd=4.78 ps=4.78
+* M1CR W 3.2: M1c's current density, so REF_D sits at M1's drain
+XM1CR    IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1
++        ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * ----------------------------------------------------------------------------
-* PMOS master
+* PMOS master, about 84 uA
 * ----------------------------------------------------------------------------
 * The master's cascode takes its gate from IREF, not from VBC. With VBC as
 * its gate the block has a second state with every branch off.
 
-* MMN W 1.93: about 21 uA from IREF, scaled with M1R
-XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 nf=1
-+        ad=0.5597 as=0.5597 pd=4.44 ps=4.44
+* MMN: one M1 finger beside M1R, so the master carries IREF
+XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
++        ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* MMC W 20: lvt, wide, so MMN's drain stays near 0.2 V
-XMMC     PGATE    IREF     MASTER_M VSS  sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4
-+        ad=2.9 as=4.35 pd=21.16 ps=31.74
+* MMC W 30 lvt: MMN's drain sits near 0.2 V, below REF_D, so the master
+* carries about 84 uA, steady within 4% over the corners. The PMOS ratios
+* below are set for that current.
+XMMC     PGATE    IREF     MASTER_M VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
++        ad=4.35 as=5.075 pd=34.35 ps=40.075
 
-* MMP W 40 L 0.5: long for low DIBL in the copies
-XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4
-+        ad=5.8 as=8.7 pd=41.16 ps=61.74
+* MMP: 12 fingers of W 2 L 1, the unit of every PMOS copy; long for low DIBL
+XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12
++        ad=3.48 as=4.06 pd=27.48 ps=32.06
 
 * ----------------------------------------------------------------------------
 * VBC, wide-swing cascode bias
 * ----------------------------------------------------------------------------
-* VBC is M1c's Vgs plus I x R, which holds M1's drain near 0.4 V and does
-* not follow VDD.
+* VBC is M1c's Vgs plus I x R, which sets M1's drain voltage and does not
+* follow VDD.
 
-* MPC W 60: 1.5 x master, about 30 uA; keeps 0.19 V above saturation at ss_hot
-XMPC     VBC_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6
-+        ad=8.7 as=11.6 pd=61.74 ps=82.32
+* MPC 4 units: 28 uA
+XMPC     VBC_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
++        ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* MCD W 2.9: near M1c's density at 30 uA
-XMCD     VBC_INT  VBC_INT  VBC_S    VSS  sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 nf=1
-+        ad=0.841 as=0.841 pd=6.38 ps=6.38
+* MCD W 1.1: M1c's current density at 28 uA
+XMCD     VBC_INT  VBC_INT  VBC_S    VSS  sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1
++        ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-* RC about 10 kohm: 0.31 V at 30 uA, M1 then keeps 0.2 V over saturation
-XRC      VBC_S    VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=9.5
+* RC about 12 kohm: M1's drain near 0.35 V. M1's noise at the hot corners
+* falls as its drain rises, and M1c's headroom at ss_cold sets the top.
+XRC      VBC_S    VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=13
 
 * ----------------------------------------------------------------------------
 * VBN and VBNC, buffer sink
 * ----------------------------------------------------------------------------
-* MPN W 45: 1.1 x master, ratio set in simulation for 5 mA in M6
-XMPN     VBN_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=5
-+        ad=7.83 as=7.83 pd=55.74 ps=55.74
+* MPN 18 units: 126 uA, one M6 finger's share of 5 mA
+XMPN     VBN_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18
++        ad=5.22 as=5.51 pd=41.22 ps=43.51
 
-* M6CR W 1.5: near M6c's density, sets M6R's drain
-XM6CR    VBN_INT  VBNC_INT M6R_D    VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
-+        ad=0.435 as=0.435 pd=3.58 ps=3.58
+* M6CR W 5: M6c's current density, so M6R's drain sits at M6's
+XM6CR    VBN_INT  VBNC_INT M6R_D    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
++        ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* M6R W 2.98 L 0.3: M6 copy, ratio set in simulation for 5 mA in M6
-XM6R     M6R_D    VBN_INT  VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.98 l=0.3 nf=1
-+        ad=0.8642 as=0.8642 pd=6.54 ps=6.54
+* M6R: one M6 finger, W 10 L 0.3
+XM6R     M6R_D    VBN_INT  VSS      VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1
++        ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* MPNC W 60: 1.5 x master, about 30 uA, to charge VBNC's bypass quickly
-XMPNC    VBNC_INT PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6
-+        ad=8.7 as=11.6 pd=61.74 ps=82.32
+* MPNC 4 units: 28 uA, to charge VBNC's bypass quickly
+XMPNC    VBNC_INT PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
++        ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* MNCD W 2: near M6c's density at 30 uA
-XMNCD    VBNC_INT VBNC_INT VBNC_S   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MNCD W 1.3: M6c's current density at 28 uA
+XMNCD    VBNC_INT VBNC_INT VBNC_S   VSS  sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1
++        ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* RNC about 10 kohm: holds M6's drain near 0.29 V
+* RNC about 10 kohm: holds M6's drain near 0.3 V
 XRNC     VBNC_S   VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=10
 
 * ----------------------------------------------------------------------------
 * VB2, stage-2 stack replica
 * ----------------------------------------------------------------------------
 * M3R carries a fixed sink current under the same self-bias as M3, so OUT2_REF
-* is OUT2 at 1.5 mA. M4R carries a fixed current from the master, and the
-* comparator moves VB2 until M4R's drain equals OUT2_REF. M4 then sees M4R's
-* Vgs and Vds, which matters because lvt at L 0.15 gains about 1 mA per volt
-* of drain voltage at 1.5 mA. The level shift (RLSR, MLSR) must stay identical
-* to Rls and Mls in stage 2.
+* is OUT2 at M3's current density. M4R carries one M4 finger's share from the
+* master, and the comparator moves VB2 until M4R's drain equals OUT2_REF. M4
+* then sees M4R's Vgs and Vds, which matters because lvt at L 0.15 gains about
+* 1 mA per volt of drain voltage at 1.5 mA. The level shift (RLSR, MLSR) must
+* stay identical to Rls and Mls in stage 2.
 
-* M3R W 2.85: M3's density at 19 uA plus the level-shift current
-XM3R     OUT2_REF G3_REF   VDD      VDD  sky130_fd_pr__pfet_01v8 w=2.85 l=0.15 nf=1
-+        ad=0.8265 as=0.8265 pd=6.28 ps=6.28
+* M3R: one M3 finger
+XM3R     OUT2_REF G3_REF   VDD      VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
++        ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * RLSR: same as Rls
 XRLSR    OUT2_REF G3_REF   VSS      sky130_fd_pr__res_high_po w=0.35 l=19
@@ -112,21 +107,22 @@ XRLSR    OUT2_REF G3_REF   VSS      sky130_fd_pr__res_high_po w=0.35 l=19
 XMLSR    G3_REF   VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1
 +        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* MSNKC W 1: cascode, so the sink ignores OUT2_REF
-XMSNKC   OUT2_REF VBC_INT  SINK_M   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+        ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* MSNK W 1.5: about 19 uA from IREF, scaled with M1R
-XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
-+        ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* MPD W 94: 2.35 x master, ratio set in simulation for 1.5 mA in M4
-XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=94 l=0.5 nf=8
-+        ad=13.63 as=17.04 pd=96.32 ps=120.4
-
-* M4R W 2: M4 copy, spread of its bin under 5% over the corners
-XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
+* MSNKC W 2: cascode, so the sink ignores OUT2_REF
+XMSNKC   OUT2_REF VBC_INT  SINK_M   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 +        ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MSNK W 2.1: about 42 uA, so M3R with the level shift's current carries
+* one M3 finger's share of 1.5 mA
+XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
++        ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* MPD 24 units: 169 uA, one M4 finger's share of 1.5 mA
+XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=48 l=1 nf=24
++        ad=6.96 as=7.25 pd=54.96 ps=57.25
+
+* M4R: one M4 finger, lvt W 5
+XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
++        ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
 * VB2 comparator
@@ -147,13 +143,12 @@ XMLA     MIRROR   MIRROR   VDD      VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 XMLB     COMP_OUT MIRROR   VDD      VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 +        ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* MTAIL W 1.93: about 28 uA from IREF, scaled with M1R
+* MTAIL W 1.93: about 28 uA from IREF
 XMTAIL   TAIL     IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 nf=1
 +        ad=0.5597 as=0.5597 pd=4.44 ps=4.44
 
-* MBA W 1.73, MBB W 1.33 L 1: long so both match at unequal drains, scaled
-* with M1R. MBA also
-* covers MLEAK's 2 to 5 uA on the other side of the mirror.
+* MBA W 1.73, MBB W 1.33 L 1: long so both match at unequal drains. MBA
+* also covers MLEAK's 2 to 5 uA on the other side of the mirror.
 XMBA     MIRROR   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.73 l=1 nf=1
 +        ad=0.5017 as=0.5017 pd=4.04 ps=4.04
 XMBB     VB2_INT  IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.33 l=1 nf=1
@@ -162,7 +157,7 @@ XMBB     VB2_INT  IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.33 l=1 nf=1
 * RSH about 33 kohm: 0.38 to 0.49 V shift with MBB's and MLEAK's current
 XRSH     COMP_OUT VB2_INT  VSS      sky130_fd_pr__res_high_po w=0.35 l=33
 
-* CC 1 pF: dominant pole, 59 to 71 degrees of phase margin at 55 to 70 MHz
+* CC 1 pF: dominant pole of the VB2 loop
 XCC      COMP_OUT VSS      sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 
 * MLEAK W 0.42 L 16: 2 to 5 uA that discharges VB2 when IREF is absent.

@@ -25,17 +25,19 @@ XCb1f  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCb1g  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCb1h  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Rg1 about 2 kohm: 40x the source, so its shunt noise adds near 0.1 dB, and
-* with the gate's 17 pF a 35 ns start-up time constant
-XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.69 l=3.1
+* Rg1 about 5 kohm: 100x the source, so its shunt noise stays near 0.05 dB
+* (2 kohm cost 0.15 dB at the hot corners), and with the gate's 17 pF a
+* start-up time constant under 100 ns
+XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.35 l=5
 
 * ----------------------------------------------------------------------------
 * Cascode pair
 * ----------------------------------------------------------------------------
-* M1 W 320: 6 mA at 19 uA/um. A wider M1 gains gm but its gate capacitance
-* costs more NF at 5 GHz (W 480 gave 4.26 dB at tt against 3.77 dB here).
-XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64
-+      ad=46.4 as=47.85 pd=338.56 ps=349.14
+* M1 W 280: 56 fingers of 5 um, each copying the bias block's M1R at IREF,
+* so 5.6 mA. More fingers bought under 0.05 dB of NF at the hot corners for
+* 0.7 mW, and a wider M1's gate capacitance costs NF at 5 GHz.
+XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56
++      ad=40.6 as=42.05 pd=296.24 ps=306.82
 
 * M1c W 200: near two thirds of M1, enough gm that its noise through M1's
 * drain node stays small at 5 GHz, with its drain junction still small on OUT1
@@ -52,21 +54,13 @@ XCbcb  VBC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * RL1 about 135 ohm: gain with Lp1 peaking, OUT1 near 0.96 V at tt, 0.64 V at ss_cold
 XRL1   OUT1 LP1   VSS  sky130_fd_pr__res_high_po w=5.73 l=1.1
 
-* Rf about 600 ohm: with M1 at 6 mA and the Lg tuning it still matches
-* 50 ohm, and its noise share at 5 GHz falls from 12% (400 ohm) to 10%
-XRf    OUT1 FB    VSS  sky130_fd_pr__res_high_po w=2.85 l=4.0
+* Rf about 800 ohm: its noise share at the hot corners is the largest after
+* M1's, and Lg 2 nH keeps S11 matched with the input resistance it leaves
+XRf    OUT1 FB    VSS  sky130_fd_pr__res_high_po w=2.85 l=5.5
 
-* Cf 1 pF: DC block only, 51 ohm at 3.1 GHz against Rf's 600. Stage 1's DC
+* Cf 1 pF: DC block only, 51 ohm at 3.1 GHz against Rf's 800. Stage 1's DC
 * gain multiplies it on the gate during start-up, so it is kept small.
 * Bottom plate on the gate side.
 XCf    FB   G1    sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads and MIM bottom plates (estimates, not extracted)
-* ----------------------------------------------------------------------------
-Cw_rfin  RFIN  VSS  45f
-Cw_g1    G1    VSS  35f
-Cw_d1    D1    VSS  10f
-Cw_out1  OUT1  VSS  20f
-Cw_fb    FB    VSS  5f
 .ends emmlna_stage1

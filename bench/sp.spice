@@ -1,6 +1,6 @@
 emmlna sp bench: S-parameters 0.1 to 15 GHz, noise figure 3.1 to 5 GHz
 * ============================================================================
-* sp.spice    S-parameters, noise figure and OUT1 node capacitance
+* sp.spice    S-parameters, noise figure, OUT1 and IN2 capacitance
 * ============================================================================
 
 .include $ROOT/spice/emmlna.spice
@@ -27,8 +27,9 @@ Rsrc   vsn    rfinn  50
 Rload  rfoutn 0      50 noisy=0
 XDUTN  rfinn  rfoutn irefn  vdd 0  emmlna
 
-* OUT1 probe, off except in its own run
-Iprobe 0      xdutn.out1  dc 0 ac 0
+* OUT1 and IN2 probes, off except in their own runs
+Iprb1  0      xdutn.out1  dc 0 ac 0
+Iprb2  0      xdutn.in2   dc 0 ac 0
 
 .control
 set num_threads=1
@@ -46,24 +47,34 @@ alter rsrc dtemp = $&dtsrc
 sp lin 150 0.1e9 15e9
 wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 
-noise v(rfoutn) vsn lin 20 3.1e9 5e9 1
+noise v(rfoutn) vsn lin 20 3.1e9 5e9
 setplot noise1
-wrdata noise.dat inoise_spectrum onoise_spectrum all
+wrdata noise.dat inoise_spectrum onoise_spectrum
 
-* OUT1 node capacitance at 4 GHz: the probe's current less what flows into
-* the RL1 and Lp1 branch and into the Rf feedback, each taken from the
-* voltage across a known series resistor (the coil's Rs, Rf's head)
+* Node capacitance at 4 GHz on each side of Ls12, from the probe's current
+* less what leaves through the coils. The coils are never drawn, so their
+* elements keep their names once the stages are extracted.
 alter vsn acmag = 0
-alter iprobe acmag = 1
+alter iprb1 acmag = 1
 ac lin 1 4e9 4e9
 let w = 2 * pi * 4e9
-let rs_lp1 = @r.xdutn.xlp1.rs[resistance]
-let rp_lp1 = @r.xdutn.xlp1.rp[resistance]
-let i_lp1 = (v(xdutn.lp1) - v(xdutn.xlp1.mid)) / rs_lp1 + v(xdutn.lp1) / rp_lp1
-let rhead_rf = @r.xdutn.xcore.xs1.xrf.rhead[resistance]
-let i_rf = (v(xdutn.out1) - v(xdutn.xcore.xs1.xrf.rb)) / rhead_rf
-let y_out1 = (1 - i_lp1 - i_rf) / v(xdutn.out1)
-let out1_cap = imag(y_out1) / w * 1e15
+let rs_lp1  = @r.xdutn.xlp1.rs[resistance]
+let rp_lp1  = @r.xdutn.xlp1.rp[resistance]
+let rs_ls12 = @r.xdutn.xls12.rs[resistance]
+let rp_ls12 = @r.xdutn.xls12.rp[resistance]
+let i_lp1  = (v(xdutn.lp1) - v(xdutn.xlp1.mid)) / rs_lp1 + v(xdutn.lp1) / rp_lp1
+let i_ls12 = (v(xdutn.out1) - v(xdutn.xls12.mid)) / rs_ls12 + (v(xdutn.out1) - v(xdutn.in2)) / rp_ls12
+let out1_cap = imag((1 - i_lp1 - i_ls12) / v(xdutn.out1)) / w * 1e15
 echo "out1_cap_ff = $&out1_cap"
+
+alter iprb1 acmag = 0
+alter iprb2 acmag = 1
+ac lin 1 4e9 4e9
+let w = 2 * pi * 4e9
+let rs_ls12 = @r.xdutn.xls12.rs[resistance]
+let rp_ls12 = @r.xdutn.xls12.rp[resistance]
+let i_back = (v(xdutn.out1) - v(xdutn.xls12.mid)) / rs_ls12 + (v(xdutn.out1) - v(xdutn.in2)) / rp_ls12
+let in2_cap = imag((1 + i_back) / v(xdutn.in2)) / w * 1e15
+echo "in2_cap_ff = $&in2_cap"
 .endc
 .end

@@ -15,7 +15,6 @@ run_post [info script] {
         stable_low    0.1e9
         stable_high   15e9
         reference     4e9
-        share_at      5e9
     }]
     dict with options {}
     set dir [run_dir]
@@ -49,7 +48,6 @@ run_post [info script] {
     set noise [read_noise [file join $dir noise.dat]]
     set noise_freqs [vector $noise frequency real]
     set nf_db [noise_figure_curve $noise $rs]
-    set shares [noise_shares $noise $share_at]
 
     set figures [dict create \
         s11_max_db        [lindex [band_max $freqs $s11_db $band_low $band_high] 0] \
@@ -65,11 +63,5 @@ run_post [info script] {
         s21_f3db_high_ghz [expr {[falloff_frequency $freqs $s21_db $reference 3.0 1] / 1e9}] \
         nf_min_db         [lindex [band_min $noise_freqs $nf_db $band_low $band_high] 0] \
     ]
-    # the two-port copy's devices are silent in the noise run
-    foreach {name share} [lsort -stride 2 -index 1 -real -decreasing $shares] {
-        if {$share > 0.0} {
-            dict set figures noise_share_${name}_pct $share
-        }
-    }
     print_figures $figures
 }

@@ -184,7 +184,7 @@ proc expected_stability {} {
 
 # NF of 3 dB at 3.1 GHz, 4.5 dB at 4 GHz and 2 dB at 5 GHz, with 9 dB at
 # 5.1 GHz outside the band. At 5 GHz the shares are 50, 30 and 20 percent.
-proc write_noise {dir} {
+proc write_noise {dir {m1 xdut.xm1} {rl xdut.xrl}} {
     set four_kt_rs [expr {4 * 1.380649e-23 * 290.0 * 50}]
     set rows {}
     foreach ghz {3.1 4.0 5.0 5.1} nf {3.0 4.5 2.0 9.0} {
@@ -194,15 +194,15 @@ proc write_noise {dir} {
         }]
         lappend rows [list [expr {$ghz * 1e9}] $inoise 1e-9 {*}$generators]
     }
-    write_table [file join $dir noise.dat] {
+    write_table [file join $dir noise.dat] [subst {
         frequency inoise_spectrum onoise_spectrum
-        onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8
-        onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.id
-        onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf
-        onoise_r.xdut.xrl.rbody onoise_r.xdut.xrl.rbody_thermal
-        onoise_r.xdut.xrl.rhead onoise_r.xdut.xrl.rhead_thermal
+        onoise.m.$m1.msky130_fd_pr__nfet_01v8
+        onoise.m.$m1.msky130_fd_pr__nfet_01v8.id
+        onoise.m.$m1.msky130_fd_pr__nfet_01v8.1overf
+        onoise_r.$rl.rbody onoise_r.$rl.rbody_thermal
+        onoise_r.$rl.rhead onoise_r.$rl.rhead_thermal
         onoise_rsrc onoise_rsrc_1overf onoise_rsrc_thermal
-    } $rows
+    }] $rows
 }
 
 set sp_dir [run_dir sp]
@@ -213,8 +213,7 @@ lassign [expected_stability] k_expected mu_expected
 test post-sp-names {post_sp prints its figures in order} -body {
     dict keys [figures post_sp.tcl $sp_dir]
 } -result {s11_max_db s21_min_db s22_max_db nf_max_db k_min mu_min s21_4g_db s21_ripple_db\
-    s21_1g_db s21_7g_db s21_f3db_high_ghz nf_min_db noise_share_xdut_xm1_pct\
-    noise_share_xdut_xrl_pct noise_share_rsrc_pct}
+    s21_1g_db s21_7g_db s21_f3db_high_ghz nf_min_db}
 
 test post-sp-values {post_sp figures of a known two-port} -body {
     set figures [figures post_sp.tcl $sp_dir]
@@ -232,16 +231,12 @@ test post-sp-values {post_sp figures of a known two-port} -body {
         s21_1g_db               9.0     1e-4 \
         s21_7g_db               7.8     1e-4 \
         s21_f3db_high_ghz       5.25    1e-4 \
-        noise_share_xdut_xm1_pct 50     1e-3 \
-        noise_share_xdut_xrl_pct 30     1e-3 \
-        noise_share_rsrc_pct    20      1e-3 \
     ] {
         lappend result $name [near [dict get $figures $name] $expected $tolerance]
     }
     set result
 } -result {s11_max_db ok s21_min_db ok s22_max_db ok nf_max_db ok nf_min_db ok k_min ok mu_min ok\
-    s21_4g_db ok s21_ripple_db ok s21_1g_db ok s21_7g_db ok s21_f3db_high_ghz ok\
-    noise_share_xdut_xm1_pct ok noise_share_xdut_xrl_pct ok noise_share_rsrc_pct ok}
+    s21_4g_db ok s21_ripple_db ok s21_1g_db ok s21_7g_db ok s21_f3db_high_ghz ok}
 
 test post-sp-rs {the source resistance option moves the NF} -body {
     near [dict get [figures post_sp.tcl $sp_dir -rs 25] nf_max_db] \
@@ -320,6 +315,40 @@ proc write_tone {path stop {step 1e-12} {out_amplitude 0.1}} {
     }
     write_table $path {time v(vs) v(rfout)} $rows
 }
+
+# ----------------------------------------------------------------------------
+# post_diag
+# ----------------------------------------------------------------------------
+
+test post-diag-shares {post_diag gives each device's share at 5 GHz} -body {
+    set figures [figures post_diag.tcl $sp_dir]
+    list [dict keys $figures] \
+        [near [dict get $figures noise_share_xdut_xm1_pct] 50 1e-3] \
+        [near [dict get $figures noise_share_xdut_xrl_pct] 30 1e-3] \
+        [near [dict get $figures noise_share_rsrc_pct] 20 1e-3]
+} -result {{noise_share_xdut_xm1_pct noise_share_xdut_xrl_pct noise_share_rsrc_pct} ok ok ok}
+
+# Extraction renumbers a drawn stage's devices and flattens the stage, so the
+# same generators come under names such as xdut.xcore.xs1.x12.
+test post-diag-extracted {post_diag reads extracted device names} -body {
+    set dir [run_dir diag_extracted]
+    write_noise $dir xdut.xcore.xs1.x12 xdut.xcore.xs1.x3
+    set figures [figures post_diag.tcl $dir]
+    list [dict keys $figures] \
+        [near [dict get $figures noise_share_xdut_xcore_xs1_x12_pct] 50 1e-3]
+} -result {{noise_share_xdut_xcore_xs1_x12_pct noise_share_xdut_xcore_xs1_x3_pct noise_share_rsrc_pct} ok}
+
+test post-diag-garbled {post_diag fails on a garbled noise table} -body {
+    set dir [run_dir diag_garbled]
+    file copy [file join $cases noise_garbled_field.dat] [file join $dir noise.dat]
+    lassign [post post_diag.tcl $dir] code output diagnostics
+    list $code $output [string match {*'overflow' is not a finite number} $diagnostics]
+} -result {1 {} 1}
+
+test post-diag-missing {post_diag fails without noise.dat} -body {
+    lassign [post post_diag.tcl [run_dir diag_missing]] code output diagnostics
+    list $code $output [string match {*noise.dat*} $diagnostics]
+} -result {1 {} 1}
 
 test post-tone-gain {tone gain of a synthetic sine pair} -body {
     set dir [run_dir tone]

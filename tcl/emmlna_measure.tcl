@@ -675,6 +675,71 @@ proc emmlna::measure::stability_mu {s11 s21 s12 s22} {
 }
 
 # ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+# Phase in degrees, unwrapped from the first point, which lies in -180 to 180
+proc emmlna::measure::unwrapped_phase {values} {
+    set phases {}
+    set previous ""
+    foreach value $values {
+        lassign $value re im
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360.0 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    return $phases
+}
+
+# Phase margin of a loop gain T(f), taken where |T| falls through 1. T must
+# start above 1 with its phase within 90 degrees of zero (negative feedback).
+# The
+# margin is 180 degrees plus T's unwrapped phase there. Where |T| falls
+# through 1 more than once, the smallest margin is returned, with its
+# frequency, as {frequency margin}.
+proc emmlna::measure::loop_margin {freqs values} {
+    if {[llength $freqs] != [llength $values] || [llength $freqs] < 2} {
+        fail "loop gain needs equal frequency and value lists of two points or more"
+    }
+    require_increasing $freqs "loop gain frequency"
+    set magnitudes [cabs_list $values]
+    if {!([lindex $magnitudes 0] > 1.0)} {
+        fail "loop gain [lindex $magnitudes 0] at [lindex $freqs 0] Hz is not above 1"
+    }
+    set phases [unwrapped_phase $values]
+    if {abs([lindex $phases 0]) > 90.0} {
+        fail "loop gain has [format %.1f [lindex $phases 0]] degrees at\
+              [lindex $freqs 0] Hz: positive feedback there"
+    }
+
+    set worst ""
+    for {set index 1} {$index < [llength $freqs]} {incr index} {
+        set high [lindex $magnitudes $index-1]
+        set low [lindex $magnitudes $index]
+        if {!($high >= 1.0 && $low < 1.0)} {
+            continue
+        }
+        set f0 [expr {log([lindex $freqs $index-1])}]
+        set f1 [expr {log([lindex $freqs $index])}]
+        set share [expr {log($high) / (log($high) - log($low))}]
+        set frequency [expr {exp($f0 + $share * ($f1 - $f0))}]
+        set phase [expr {[lindex $phases $index-1] \
+                         + $share * ([lindex $phases $index] - [lindex $phases $index-1])}]
+        set margin [expr {180.0 + $phase}]
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $frequency $margin]
+        }
+    }
+    if {$worst eq ""} {
+        fail "loop gain never falls through 1 up to [lindex $freqs end] Hz"
+    }
+    return $worst
+}
+
+# ----------------------------------------------------------------------------
 # Time records
 # ----------------------------------------------------------------------------
 

@@ -289,6 +289,93 @@ foreach {name gains worst_at} {last {0.1 0.5} 2e9 first {0.5 0.1} 1e9} {
 }
 
 # ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+# Two-pole loop A0 / ((1 + jf/p1) (1 + jf/p2)), sampled at 40 points a decade
+proc two_pole {a0 p1 p2 {sign 1}} {
+    set freqs {}
+    set values {}
+    for {set step 0} {$step <= 280} {incr step} {
+        set f [expr {1e3 * pow(10, $step / 40.0)}]
+        lassign [cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]] re im
+        lappend freqs $f
+        lappend values [cdiv [list [expr {$sign * $a0}] 0.0] [list $re $im]]
+    }
+    return [list $freqs $values]
+}
+
+# Crossing of |T| = 1 and phase margin of the two-pole loop, by bisection
+proc two_pole_answer {a0 p1 p2} {
+    set low 1e3
+    set high 1e10
+    for {set step 0} {$step < 200} {incr step} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$a0 / sqrt((1 + ($f / $p1)**2) * (1 + ($f / $p2)**2))}]
+        if {$magnitude > 1} { set low $f } else { set high $f }
+    }
+    set margin [expr {180.0 - (atan($f / $p1) + atan($f / $p2)) * 180.0 / acos(-1)}]
+    return [list $f $margin]
+}
+
+test loop-two-pole {margin and unity-gain frequency of a two-pole loop} -body {
+    lassign [two_pole 1000 1e4 1e8] freqs values
+    lassign [loop_margin $freqs $values] frequency margin
+    lassign [two_pole_answer 1000 1e4 1e8] expected_frequency expected_margin
+    list [expr {abs($frequency / $expected_frequency - 1) < 0.01}] \
+         [expr {abs($margin - $expected_margin) < 0.2}] [format %.0f $expected_margin]
+} -result {1 1 84}
+
+test loop-second-pole {a lower second pole cuts the margin} -body {
+    lassign [two_pole 1000 1e4 1e7] freqs values
+    lassign [loop_margin $freqs $values] frequency margin
+    lassign [two_pole_answer 1000 1e4 1e7] expected_frequency expected_margin
+    list [expr {abs($margin - $expected_margin) < 0.2}] [format %.0f $expected_margin]
+} -result {1 52}
+
+# Swapped comparator inputs invert T, which is positive feedback.
+test loop-sign {an inverted loop gain fails} -body {
+    lassign [two_pole 1000 1e4 1e8 -1] freqs values
+    failure {loop_margin $freqs $values}
+} -result {loop gain has 174.3 degrees at 1000.0 Hz: positive feedback there}
+
+# |T| falls through 1 twice, with 80 and 65 degrees of margin at the crossings
+# (halfway between the samples), and the worse one is returned in either order.
+proc two_crossings {first second} {
+    set freqs {1e5 1e6 1e7 1e8 1e9}
+    set mags [list 2.0 0.5 2.0 0.5 0.1]
+    set phases [list -80.0 [expr {$first - 180.0}] -80.0 [expr {$second - 180.0}] -170.0]
+    set values {}
+    foreach magnitude $mags phase $phases {
+        set radians [expr {$phase * acos(-1) / 180.0}]
+        lappend values [list [expr {$magnitude * cos($radians)}] [expr {$magnitude * sin($radians)}]]
+    }
+    return [list $freqs $values]
+}
+
+test loop-worst-order {the smaller margin wins whichever crossing comes first} -body {
+    set result {}
+    foreach {first second} {60 30 30 60} {
+        lassign [two_crossings $first $second] freqs values
+        lassign [loop_margin $freqs $values] frequency margin
+        lappend result [format %.1f $margin]
+    }
+    set result
+} -result {65.0 65.0}
+
+test loop-below-one {a loop gain that starts below 1 fails} -body {
+    failure {loop_margin {1e3 1e4} {{0.5 0} {0.1 0}}}
+} -result {loop gain 0.5 at 1e3 Hz is not above 1}
+
+test loop-no-crossing {a loop gain that never falls through 1 fails} -body {
+    failure {loop_margin {1e3 1e4} {{5 0} {2 0}}}
+} -result {loop gain never falls through 1 up to 1e4 Hz}
+
+test loop-lengths {unequal lists fail} -body {
+    failure {loop_margin {1e3 1e4 1e5} {{5 0} {2 0}}}
+} -result {loop gain needs equal frequency and value lists of two points or more}
+
+# ----------------------------------------------------------------------------
 # Single-bin DFT
 # ----------------------------------------------------------------------------
 

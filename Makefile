@@ -8,9 +8,10 @@ CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 SIMDIR   = build/signoff/emmlna.sim.$(1)/spec/$(1)/$(CORNER)
 
 STAGES  := emmlna_stage1 emmlna_stage2 emmlna_buffer
+PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps sim p1db pulse tone startup layout test unit signoff clean
+.PHONY: all deps sim p1db pulse tone startup loop diag layout layout-plots crossings mismatch test unit signoff clean
 
 all: test
 
@@ -42,6 +43,30 @@ tone: deps
 startup: deps
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
+loop: deps
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# device operating points and noise shares, on the schematic
+diag: deps
+	signoff sim $(CONFIG) diag --corner $(CORNER) --schematic
+
+# ----------------------------------------------------------------------------
+# Design sweeps outside CI
+# ----------------------------------------------------------------------------
+JOBS ?= 6
+
+# every crossing that no locked corner covers, on the sign-off's netlists
+crossings: deps layout
+	rm -rf build/crossings
+	tclsh tcl/crossings.tcl configs build/crossings
+	-xargs -P $(JOBS) -d '\n' -n 1 sh -c < build/crossings/jobs.txt
+	tclsh tcl/crossings.tcl table build/crossings doc/crossings.rst
+
+# 300 fixed-seed mismatch samples of the sp bench at tt
+mismatch: deps layout
+	signoff sim $(CONFIG) sp --corner tt --samples 300 > build/mismatch_sp.log 2>&1
+	tail -n 20 build/mismatch_sp.log
+
 # ----------------------------------------------------------------------------
 # Layout of the three signal stages
 # ----------------------------------------------------------------------------
@@ -51,6 +76,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log" >&2; exit 1; }
+
+# pictures of the drawn stages, committed in doc/plots
+layout-plots: layout
+	@for stage in $(STAGES); do \
+	  echo "render $$stage"; \
+	  $(PYTHON_EXE) layout/render.py build/layout/$$stage.gds doc/plots/$$stage.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -23,24 +23,25 @@ XM1CR    IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf
 +        ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * ----------------------------------------------------------------------------
-* PMOS master, about 84 uA
+* PMOS master, about 90 uA
 * ----------------------------------------------------------------------------
 * The master's cascode takes its gate from IREF, not from VBC. With VBC as
-* its gate the block has a second state with every branch off.
+* its gate the block has a second state with every branch off, and the
+* start-up that it then needs slowed settling past 1 us at ss_cold.
 
-* MMN: one M1 finger beside M1R, so the master carries IREF
+* MMN: one M1 finger beside M1R
 XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 +        ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* MMC W 30 lvt: MMN's drain sits near 0.2 V, below REF_D, so the master
-* carries about 84 uA, steady within 4% over the corners. The PMOS ratios
-* below are set for that current.
+* MMC W 30 lvt: MMN's drain sits 0.05 to 0.1 V below REF_D, so the master
+* carries about 90 uA; the PMOS ratios below are set for that current
 XMMC     PGATE    IREF     MASTER_M VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 +        ad=4.35 as=5.075 pd=34.35 ps=40.075
 
-* MMP: 12 fingers of W 2 L 1, the unit of every PMOS copy; long for low DIBL
-XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12
-+        ad=3.48 as=4.06 pd=27.48 ps=32.06
+* MMP: 12 fingers of W 8 L 1, the unit of every PMOS copy. Long for low
+* DIBL, wide so PGATE stays above 0.6 V and MMC saturated at ss_cold.
+XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12
++        ad=13.92 as=16.24 pd=51.48 ps=60.06
 
 * ----------------------------------------------------------------------------
 * VBC, wide-swing cascode bias
@@ -48,11 +49,11 @@ XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=24 l=1 nf=12
 * VBC is M1c's Vgs plus I x R, which sets M1's drain voltage and does not
 * follow VDD.
 
-* MPC 4 units: 28 uA
-XMPC     VBC_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
-+        ad=1.16 as=1.74 pd=9.16 ps=13.74
+* MPC 4 units: 30 uA
+XMPC     VBC_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4
++        ad=4.64 as=6.96 pd=17.16 ps=25.74
 
-* MCD W 1.1: M1c's current density at 28 uA
+* MCD W 1.1: M1c's current density at 30 uA
 XMCD     VBC_INT  VBC_INT  VBC_S    VSS  sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1
 +        ad=0.319 as=0.319 pd=2.78 ps=2.78
 
@@ -63,9 +64,9 @@ XRC      VBC_S    VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=10
 * ----------------------------------------------------------------------------
 * VBN and VBNC, buffer sink
 * ----------------------------------------------------------------------------
-* MPN 18 units: 126 uA, one M6 finger's share of 5 mA
-XMPN     VBN_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=36 l=1 nf=18
-+        ad=5.22 as=5.51 pd=41.22 ps=43.51
+* MPN 17 units: 127 uA, one M6 finger's share of 5 mA
+XMPN     VBN_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=136 l=1 nf=17
++        ad=20.88 as=20.88 pd=77.22 ps=77.22
 
 * M6CR W 5: M6c's current density, so M6R's drain sits at M6's
 XM6CR    VBN_INT  VBNC_INT M6R_D    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
@@ -75,11 +76,11 @@ XM6CR    VBN_INT  VBNC_INT M6R_D    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 XM6R     M6R_D    VBN_INT  VSS      VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1
 +        ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* MPNC 4 units: 28 uA, to charge VBNC's bypass quickly
-XMPNC    VBNC_INT PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4
-+        ad=1.16 as=1.74 pd=9.16 ps=13.74
+* MPNC 4 units: 30 uA, to charge VBNC's bypass quickly
+XMPNC    VBNC_INT PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4
++        ad=4.64 as=6.96 pd=17.16 ps=25.74
 
-* MNCD W 1.3: M6c's current density at 28 uA
+* MNCD W 1.3: M6c's current density at 30 uA
 XMNCD    VBNC_INT VBNC_INT VBNC_S   VSS  sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1
 +        ad=0.377 as=0.377 pd=3.18 ps=3.18
 
@@ -116,9 +117,9 @@ XMSNKC   OUT2_REF VBC_INT  SINK_M   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
 +        ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* MPD 24 units: 169 uA, one M4 finger's share of 1.5 mA
-XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=48 l=1 nf=24
-+        ad=6.96 as=7.25 pd=54.96 ps=57.25
+* MPD 22 units: 165 uA, one M4 finger's share of 1.5 mA
+XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22
++        ad=25.52 as=27.84 pd=94.38 ps=102.96
 
 * M4R: one M4 finger, lvt W 5
 XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
@@ -157,8 +158,10 @@ XMBB     VB2_INT  IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.33 l=1 nf=1
 * RSH about 33 kohm: 0.38 to 0.49 V shift with MBB's and MLEAK's current
 XRSH     COMP_OUT VB2_INT  VSS      sky130_fd_pr__res_high_po w=0.35 l=33
 
-* CC 1 pF: dominant pole of the VB2 loop
-XCC      COMP_OUT VSS      sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+* CC 2 pF: dominant pole of the VB2 loop, which crosses unity near 60 MHz,
+* well under the pole of MPD's drain at M4R_D
+XCCa     COMP_OUT VSS      sky130_fd_pr__cap_mim_m3_1 w=20 l=25
+XCCb     COMP_OUT VSS      sky130_fd_pr__cap_mim_m3_1 w=20 l=25
 
 * MLEAK W 0.42 L 16: 2 to 5 uA that discharges VB2 when IREF is absent.
 * Without it VB2 keeps the charge of the power-up step near 0.5 V and M4

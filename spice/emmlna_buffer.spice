@@ -53,13 +53,4 @@ XM6c   S5    VBNC  D6   VSS  sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
 * M6 W 400 L 0.3: long for output resistance and matching to its replica
 XM6    D6    VBN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=400 l=0.3 nf=40
 +      ad=58 as=60.9 pd=411.6 ps=432.2
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads and MIM bottom plates (estimates, not extracted)
-* ----------------------------------------------------------------------------
-Cw_in3   IN3   VSS  30f
-Cw_g5    G5    VSS  5f
-Cw_s5    S5    VSS  20f
-Cw_so    SO    VSS  50f
-Cw_d6    D6    VSS  10f
 .ends emmlna_buffer

@@ -59,12 +59,4 @@ XRf2   IN2   FB2   VSS  sky130_fd_pr__res_high_po w=1.41 l=0.6
 * Cf2 1 pF: DC block only; bottom plate on OUT2, away from IN2
 XCf2   FB2   OUT2  sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads and MIM bottom plates (estimates, not extracted)
-* ----------------------------------------------------------------------------
-Cw_in2   IN2   VSS  30f
-Cw_g3    G3    VSS  10f
-Cw_g4    G4    VSS  5f
-Cw_out2  OUT2  VSS  20f
-Cw_fb2   FB2   VSS  3f
 .ends emmlna_stage2

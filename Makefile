@@ -22,6 +22,7 @@ deps:
 	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed: the project needs it for every run" >&2; exit 1; }
 	@command -v ngspice >/dev/null 2>&1 || { echo "ngspice is not installed" >&2; exit 1; }
+	@command -v magic >/dev/null 2>&1 || { echo "magic is not installed" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Single benches at one corner
@@ -70,7 +71,7 @@ mismatch: deps layout
 # ----------------------------------------------------------------------------
 # Layout of the three signal stages
 # ----------------------------------------------------------------------------
-layout: $(STAGES:%=build/layout/%.gds)
+layout: deps $(STAGES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -90,13 +91,15 @@ layout-plots: layout
 unit:
 	tclsh tests/all.tcl
 
-# every configuration runs whole, and the first failure ends the target
+# every configuration runs whole; any failure fails the target at the end
 signoff: deps layout
 	cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 test: unit signoff
 

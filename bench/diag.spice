@@ -59,12 +59,14 @@ echo "iref_v = $&iref_v"
 echo "idd_ma = $&idd_ma"
 
 * ----------------------------------------------------------------------------
-* OUT1 swing at 4 GHz for -24 dBm available, 40 mV open circuit
+* OUT1 swing at 4 GHz for -24 dBm available, 40 mV open circuit, and S21
 * ----------------------------------------------------------------------------
 ac lin 1 4e9 4e9
 let out1_swing_v = abs(v(xdut.out1)) * 0.04
 let m1c_swing_margin_v = op1.m1c_margin_v - out1_swing_v
+let s21_4g_db = db(2 * abs(v(rfout)))
 echo "out1_swing_v = $&out1_swing_v"
+echo "s21_4g_db = $&s21_4g_db"
 echo "m1c_swing_margin_v = $&m1c_swing_margin_v"
 
 * ----------------------------------------------------------------------------

@@ -5,12 +5,15 @@ emmlna design notes
 1 Purpose
 =========
 
-Each design failure met while building the first cut of emmlna is kept here
-with its cause and its fix. Every figure is from the schematic with estimated
-wire loads. Figures named with a signoff run or bench come from ``signoff run``
-or ``signoff sim``. The others come from the scratch block benches of the first
-cut, run in plain ngspice without the kit's compatibility mode (see 2.2), and
-are indicative only.
+Each design failure met while building emmlna is kept here with its cause and
+its fix. Sections 2 to 6 cover the first cut, whose figures come from the
+schematic with estimated wire loads. Sections 7 to 10 cover closing the corners
+and drawing the three signal stages. Every figure names the run that made it
+and its netlist: "schematic" for the SPICE netlists (since the stages were
+drawn, without estimated wire loads), "extracted" for the chain with the three
+drawn stages extracted, where only the bias block stays a schematic. Figures
+named with a signoff run or bench come from ``signoff run`` or ``signoff sim``.
+The others come from scratch benches and are marked so.
 
 2 Measurement
 =============
@@ -33,35 +36,50 @@ The first block benches ran ngspice without ``ngbehavior=hsa``, which the
 sign-off runs set for sky130. Device currents differed by up to 20% between the
 two, and the buffer sink replica, tuned in the scratch runs, gave 6 mA in M6
 instead of 5 mA under the sign-off settings, so supply power read 24.9 mW at tt.
-The M6 replica was re-sized under the sign-off settings (``signoff sim``, tone
-bench, tt), and every later figure comes from ``signoff sim`` or ``signoff run``.
+Every later figure comes from ``signoff sim`` or ``signoff run``, including the
+scratch benches of sections 7 to 10, which ran through ``signoff sim`` on
+configurations kept under build/.
+
+2.3 Device probes on extracted stages
+-------------------------------------
+
+Extraction renumbers a drawn stage's devices and flattens it, so the first
+sp and tone benches, which read ``@r.xdutn.xcore.xs1.xrf.rhead[resistance]``
+and M4's ``vdsat``, stopped with an ngspice error once stage 1 was extracted,
+which voids every row of the bench. The row-holding benches now read only nets
+of the top cell and elements of the coils, which are never drawn. The OUT1
+capacitance is taken from a probe current at OUT1 less the currents into the
+Lp1 and Ls12 coils, and IN2's the same way from the other side of Ls12. The
+device prints and noise shares moved to the diag bench, which holds no row and
+runs with ``--schematic``; signoff skips it in ``signoff run``.
 
 3 Stage 1
 =========
 
-3.1 Noise figure above budget
-------------------------------
+3.1 Noise figure above budget (first cut)
+------------------------------------------
 
 The first cut (M1 W 480 at 5.5 mA, Rf 400 ohm, M1c W 160) gave NF 4.6 dB at
 5 GHz and tt, where the budget is 3.8 dB, and 4.98 dB at ss_hot. M1's channel
 noise (33%), Rf (12%) and M1c (6%) took most of it. Raising M1's current to
 6 mA, Rf to 600 ohm and M1c to W 240 gave 4.26 dB at tt. A sweep of M1's width
 at 6 mA then showed that the wide M1 of the plan lost more at 5 GHz through its
-gate capacitance than it gained in gm: W 320 with M1c W 200 gives 3.77 dB at tt
-and 4.39 dB at ss_hot (signoff run, sp bench, schematic), against 4.26 and
+gate capacitance than it gained in gm: W 320 with M1c W 200 gave 3.77 dB at tt
+and 4.39 dB at ss_hot (first cut, signoff run, sp bench), against 4.26 and
 4.98 dB at W 480.
 
 3.2 Headroom of M1c at ss_cold
 -------------------------------
 
-With 6 mA through RL1 at the high resistor corner, OUT1 sits at 0.64 V at
-ss_cold, not the 0.88 V of the plan's headroom table. The wide-swing bias was
-moved to hold M1's drain near 0.34 V at ss_cold (VBC's resistor cut from
-15 kohm to 10 kohm), which raised the P1dB at ss_cold from -24.9 dBm to
--24.3 dBm (p1db bench, schematic). A lower stage-2 gain (Rf2 near 420 ohm,
-see 4.1) and a 3 nH Lp2 then brought it to -23.1 dBm. M1c still keeps less than the plan's 0.3 V
-over saturation under a 0.15 V swing there; the P1dB row is met, and the
-crossing runs that would show the margin are not made yet.
+With 6 mA through RL1 at the high resistor corner, OUT1 sat at 0.64 V at
+ss_cold in the first cut, not the 0.88 V of the plan's headroom table, and M1c
+kept less than 0.1 V over saturation under the -24 dBm swing. In this release
+M1 carries 5.8 mA at ss_cold and M1's drain sits near 0.34 V, so OUT1 is at
+0.71 V and M1c keeps 0.10 V over saturation with the 0.14 V swing of -24 dBm
+at 4 GHz on OUT1 (diag bench, ss_cold, schematic). VBC's resistor sets that
+balance: at 12 kohm M1c kept 0.06 V (diag bench, ss_cold), and 16 kohm,
+which raised M1's drain to 0.40 V and bought 0.03 to 0.08 dB of NF at the hot
+corners, leaves it less.
 
 3.3 Start-up held up by the gate network
 -----------------------------------------
@@ -69,10 +87,10 @@ crossing runs that would show the margin are not made yet.
 With a 6 kohm VB1 feed, a 10 kohm gate resistor and a 2 pF Cf, M1's gate
 charged with a time constant near 200 ns, because Cin (5 pF) and Cf multiplied
 by stage 1's DC gain of about 10 hang on it. The supply current reached 1% of
-its final value 1075 ns after the ramp at ss_cold (startup bench). Cf was cut
-to 1 pF (51 ohm at 3.1 GHz against Rf's 600), the VB1 feed to 1 kohm with a
-14.4 pF bypass (14 ns), and the gate resistor to 2 kohm, which gives 375 ns at
-tt and 523 ns at ss_cold in this release (signoff run, startup bench).
+its final value 1075 ns after the ramp at ss_cold (first cut, startup bench).
+Cf was cut to 1 pF, the VB1 feed to 1 kohm with a 14.4 pF bypass (14 ns), and
+the gate resistor first to 2 kohm. It is 5 kohm in this release (section 7.3),
+and settling is 793 ns at ss_cold (signoff run, extracted).
 
 4 Stage 2 and buffer
 ====================
@@ -82,22 +100,18 @@ tt and 523 ns at ss_cold in this release (signoff run, startup bench).
 
 Feedback strong enough for a flat 7 dB in stage 2 (Rf2 near 250 ohm) makes
 stage 2's input Rf2 / (1 + A2), about 90 ohm, which pulled A1 down to 9.3 dB
-and S21 to 10.1 dB in a scratch run. A load at OUT2 instead of feedback was
-tried and gave 15.2 dB, but the feedback form kept the gain flatter and the
-pulse figure closer. Rf2 was next near 620 ohm, where the chain's gain of
-about 20 dB pushed the output into the buffer's sink ceiling and P1dB to
--24.9 dBm at ss_cold, and the monocycle peak fell 2.0 dB short at ss_hot.
-Rf2 near 420 ohm with a 3 nH Lp2 gives about 18 dB, P1dB -23.1 dBm at ss_cold
-and a peak error of -0.54 dB at ss_hot (signoff run, schematic).
+and S21 to 10.1 dB in a scratch run of the first cut. Rf2 near 620 ohm pushed
+the chain's gain near 20 dB and the output into the buffer's sink ceiling, so
+P1dB fell to -24.9 dBm at ss_cold. Rf2 near 420 ohm with a 3 nH Lp2 gave about
+18 dB and P1dB -23.1 dBm at ss_cold (first cut, signoff run).
 
 4.2 OUT2 too low with a plain self-bias
 ---------------------------------------
 
-A diode-connected M3 leaves OUT2 near 0.56 V at ss_cold, and a resistive
-divider in M3's gate feed would leave M3 only 0.13 V above saturation at
-ff_cold. A constant drop was used, Mls's current times Rls, with Mls an lvt
-copy on VB2 so the drop tracks M4's bias. With Mls at W 0.42 it carried only
-4.7 uA at ss_cold (narrow-width lvt), so OUT2 sat at 0.67 V. Mls is W 0.84.
+A diode-connected M3 leaves OUT2 near 0.56 V at ss_cold. A constant drop was
+used, Mls's current times Rls, with Mls an lvt copy on VB2 so the drop tracks
+M4's bias. With Mls at W 0.42 it carried only 4.7 uA at ss_cold, so OUT2 sat at
+0.67 V. Mls is W 0.84.
 
 4.3 Series output resistor
 --------------------------
@@ -108,44 +122,27 @@ whole 25 to 30 ohm target. Rs is four wide legs in parallel.
 4.4 Sink cascode bias
 ---------------------
 
-VBNC at VBN plus 0.30 V left M6 only 0.05 V above saturation at ss_hot. The
-bias block sets VBNC near VBN plus 0.35 V.
+VBNC at VBN plus 0.30 V left M6 only 0.05 V above saturation at ss_hot in the
+first cut. The bias block sets VBNC near VBN plus 0.35 V.
 
-5 Bias
-======
+5 Bias (first cut)
+==================
 
 5.1 Mirrors at unequal drain voltages
 -------------------------------------
 
 L 0.15 mirrors copied with 25 to 60% error where the copy's drain voltage
-differed from the reference's. The PMOS copies are L 0.5, and the NMOS copies
+differed from the reference's. The PMOS copies are long, and the NMOS copies
 are cascoded or have their drain voltages matched.
 
-5.2 Replicas in another width bin
----------------------------------
-
-The kit's models are binned by width. An lvt replica at W 0.75 carried 45% less
-per micron than M4, and one at W 5 was 50% off at ff_cold. Replicas are W 7 or
-more where the current allows, otherwise W 1 to 3, with the ratio set in
-simulation.
-
-5.3 A second state with every branch off
+5.2 A second state with every branch off
 -----------------------------------------
 
 The master cascode, gated from VBC, gave the bias a second operating point with
-no current. Its gate now comes from IREF through a wide lvt cascode.
+no current. Its gate comes from IREF through a wide lvt cascode. Section 7.2
+tried the other way again and kept this one.
 
-5.4 Reference coupling
-----------------------
-
-VB1 is taken from the IREF pin itself, and every NMOS copy gated by IREF
-(the PMOS master, the VB2 sink, the comparator's tail and balance sinks)
-copies M1R. Resizing M1R for M1's new width first raised every branch and
-put supply power at 29.2 mW at tt (signoff run, startup bench). Each NMOS
-gated by IREF is now scaled with M1R, which brought the supply power back to
-22.96 mW.
-
-5.5 VB2 loop
+5.3 VB2 loop
 ------------
 
 Two self-biased replica stacks with a comparator latched at ff_cold, with the
@@ -153,9 +150,8 @@ level-shift current running away. The replica was split into an M3 copy with a
 fixed current and an M4 copy with a fixed current, and the comparator moves VB2
 until M4's copy has the drain voltage of M3's copy. The comparator's input pair
 then left saturation at ff_cold, so its output sits about 0.4 V above VB2
-through a resistor. Its offset first reached 60 mV and was cut by a larger tail
-and long matched balance sinks. With IREF absent, power-up charge held VB2 near
-0.5 V and M4 conducted, so a small leak discharges VB2.
+through a resistor. With IREF absent, power-up charge held VB2 near 0.5 V and
+M4 conducted, so a small leak discharges VB2.
 
 6 Bias time constants
 =====================
@@ -164,3 +160,168 @@ The first stage-2 and buffer cut had gate feeds of 20 kohm into 2 pF (40 ns),
 and stage 1's first gate feed was 10 kohm into more than 7 pF. Every feed was
 brought into the 10 to 25 ns range of the plan, except M1's gate feed, which
 sees the Miller-multiplied Cf in start-up as described in 3.3.
+
+7 Closing the corners
+=====================
+
+7.1 Replicas that did not track their devices
+---------------------------------------------
+
+The first cut's notes said that its narrow replicas tracked the wide devices
+within 5% over the corners. An operating-point deck run through ``signoff sim``
+at the five locked corners (first cut, schematic) showed otherwise. M1 against
+its replica M1R (W 5.67 in two fingers of 2.8 um) ran from 54 times IREF at
+ff_hot to 79 times at ff_cold, so M1 carried 5.43 mA at ff_hot and 7.88 mA at
+ff_cold. M4 against M4R (W 2) ran from 16.4 to 28.4 times, so stage 2 carried
+1.07 to 1.73 mA. The first cut took the spread for the kit's width bins. The
+cause that the runs show is the replica's finger width: a replica drawn as one
+finger of the device it copies, with the same width, length and drain voltage,
+tracks, and one of another finger width does not.
+
+Every replica is now one finger of its device (M1R and MMN one 5 um finger of
+M1, M4R one 5 um lvt finger of M4, M3R one finger of M3, M6R one 10 um L 0.3
+finger of M6), every NMOS that sets a stage current from IREF is an M1 finger,
+and M1 has 56 fingers. M1 carries 56.3 to 61.5 times IREF over the corners,
+stage 2 1.39 to 1.53 mA and M6 4.90 to 5.23 mA (operating-point deck, five
+corners, schematic). NF at ff_hot fell from 5.73 dB to 5.47 dB with this and
+M1 at 60 fingers (sp bench on scratch copies, schematic with estimated wire
+loads), so the currents were only part of the loss.
+
+7.2 The PMOS master's current
+-----------------------------
+
+The master's input device MMN is an M1 finger gated by IREF, but its lvt
+cascode, gated from IREF, holds its drain 0.05 to 0.15 V below M1R's, and L
+0.15 devices lose about 10% of current for 0.1 V of drain. The master first
+carried 81 to 92 uA and followed every change of VBC. Two fixes were tried and
+dropped:
+
+- A cascode copied from M1CR, gated from VBC, puts MMN's drain on M1R's, but
+  the master and VBC then hold each other off. A leak start-up from VDD left
+  the block off at ss_cold (0.43 mA, IREF at the supply). A follower from
+  IREF into VBC started it at every corner, but settling took 1391 ns at
+  ss_cold against the 1000 ns limit (startup bench, schematic).
+- The PMOS unit of W 2 L 1 needed 1.3 V of Vsg at the master's current,
+  which left PGATE near 0.5 V at tt and little room for the master's cascode
+  at 1.62 V.
+
+The PMOS unit is now W 8 L 1, the master carries 87 to 93 uA, and the copies'
+ratios are set for that. The wider MPD loads M4R_D, the VB2 loop's second pole,
+and the loop's phase margin fell to 42.4 degrees at ss_hot (loop bench). CC went
+from 1 to 2 pF, which gives 52.7 to 65.6 degrees at 36 to 70 MHz (signoff run,
+loop bench, extracted).
+
+7.3 Noise figure when hot with low resistors
+--------------------------------------------
+
+With the currents held, NF at ff_hot stayed at 5.47 dB. Scratch variants
+through ``signoff sim`` (schematic with estimated wire loads, ff_hot) showed
+what moves it:
+
+- 25% more current in every branch (IREF at 125 uA): -0.38 dB. M1's current
+  alone, 25% more at the same width, gave -0.17 dB in a later run with stages 2
+  and 3 extracted. Both cost power at tt, which the specification limits.
+- Rf from 600 to 800 ohm: -0.34 dB, with S11 falling from -7.8 to -6.4 dB.
+- Rg1 from 2 to 5 kohm: -0.16 dB. M1's drain 0.1 V higher: -0.08 dB.
+- A longer M1 (L 0.18) or a wider one (75 fingers): no gain.
+
+S11 was worst at 3.1 GHz with the input capacitive (46 - j51 ohm), so Lg went
+from 1.5 to 2 nH, the plan's ceiling, which moved S11 at ff_hot from -6.9 to
+-8.5 dB at Rf 700 ohm. The release has Rf near 800 ohm, Rg1 near 5 kohm, Lg
+2 nH and M1 with 56 fingers. NF at ff_hot is 4.85 dB on the schematic and
+4.98 dB on the extracted chain (signoff sim and signoff run, sp bench), which
+meets the 5 dB limit with little margin and misses the 4.6 dB design target.
+At ss_hot it is 4.54 dB (extracted).
+
+7.4 Three attempts at the S11 crossing
+--------------------------------------
+
+``make crossings`` on the extracted chain found one crossing that misses a row:
+S11 -6.92 dB at ff, 1.62 V, 85 C with resistors and capacitors high, where Rf
+and the input resistance are highest and gm lowest. NF and S11 at the hot
+corners pull Rf in opposite directions, and three attempts did not clear both:
+
+1. Cin from 5 to 10 pF (schematic: S11 at the crossing -6.96 dB, NF at ff_hot
+   4.76 dB). Drawn and extracted, the bank's 87 fF bottom plate on RFIN cost
+   0.25 dB of NF at ff_hot by itself (lumped-capacitor run), so NF at ff_hot
+   read 5.21 dB while S11 at the crossing was -7.64 dB.
+2. Cin at 7.5 pF, drawn and extracted: S11 at the crossing -7.38 dB, NF at
+   ff_hot 5.08 dB.
+3. A bias that holds gm1 instead of M1's current: a core of M1 fingers (one
+   against four, with a res_high_po under the four) whose current is set by
+   the resistor, fed into VB1. Its current rose to 254 and 293 uA a finger at
+   ff_hot and ss_hot against 145 uA at tt, M1 then carried 10.7 to 11.4 mA
+   with OUT1 near 0.3 V, and S21 at ff_hot fell to 1.6 dB (scratch copy of
+   the bias block with the three extracted stages).
+
+The release keeps Cin at 5 pF, so every locked row is met, and the crossing is
+listed in signoff/pending with its figure.
+
+8 Drawing the stages
+====================
+
+8.1 What the drawing cost
+-------------------------
+
+Each stage was first judged in its own configuration, with only that stage
+extracted (signoff run, kind analog), against the schematic without wire loads:
+
+- Stage 1: NF rose by 0.09 to 0.19 dB over the corners. Cin's bottom plate on
+  RFIN (44 fF) and G1 (47 fF) cost most of it. The first clean extraction had
+  D1 at 61 fF to VSS and 37 fF to OUT1, from metal on every source and drain
+  stripe of both devices. Metal on only the part of each stripe that its strap
+  row needs brought that to 26 and 17 fF.
+- Stage 2: S21 fell by 0.38 to 0.73 dB. OUT2 carries 54 fF against the 20 fF
+  estimate, about 22 fF of it between neighbouring stripes inside M3.
+- Buffer: S22 rose by 0.6 to 1.2 dB, mostly from Cout's bottom plate on SO
+  (58 fF), which the schematic puts there on purpose.
+
+With all three extracted, the chain's NF rose by 0.13 dB at ff_hot and S21 fell
+by 0.46 dB there, while S11 improved from -6.70 to -7.65 dB at ff_hot because
+the drawn input's capacitance moves the low-edge match (signoff sim with
+``--schematic`` and signoff run).
+
+8.2 DRC and LVS on the way
+--------------------------
+
+- Magic's via1 is 0.26 um and the generators' source and drain stripes are
+  0.23 um of metal1, so every via on a stripe failed its overlap rule. Each
+  via gets a 0.26 um metal1 patch.
+- Overlapping two generators' guard rings fails Magic's DRC because their
+  contact arrays differ. Neighbouring rings stand 0.6 um apart and are joined
+  in metal.
+- Ring metal on all four sides of a generator gave corner errors even on a lone
+  device. The rings carry metal on two sides.
+- Magic's ``move`` moves the box with the selection, so the next generated
+  cell landed on the one just placed and Magic dropped it as a copy of itself.
+  The scripts park the box after each placement.
+- A label off its metal split VB1 into two nets in LVS, and a joiner painted
+  with its corners in the wrong order shorted every port of the buffer to the
+  substrate. Both were caught by ``signoff extract``.
+- Metal3 drops beside the bypass MIMs broke the MIM's spacing rule (capm.2b_a
+  in KLayout's deck, capm.11 in Magic's rules) and were moved clear.
+
+9 Mismatch
+==========
+
+The sp bench was run with 300 fixed-seed mismatch samples at tt on the
+extracted chain (``make mismatch``). S21 has a mean of 18.19 dB, a sigma of
+0.46 dB and a worst sample of 16.82 dB. NF has a mean of 3.44 dB, a sigma of
+0.085 dB and a worst sample of 3.75 dB.
+
+The diag bench was run with the same 300 seeds on the schematic, with S21 at
+4 GHz added to its prints (``signoff sim signoff/emmlna.toml diag --corner tt
+--schematic --samples 300``). Its samples draw their own mismatch, because its
+netlist holds one copy of the amplifier where the sp bench holds two. S21 there
+has a sigma of 0.47 dB, and it follows every stage's current together:
+M1 (sigma 5.7%, correlation 0.79), the PMOS master (6.8%, 0.79), M4 (9.2%,
+0.77) and M6 (6.8%, 0.77). The common driver is therefore the reference
+itself: M1R, which sets VB1, and MMN, which feeds the master, are each one
+5 um finger at L 0.15, 0.75 um2 of gate. M1 averages 56 fingers against M1R's
+one, and the master's copies carry MMN's offset into stage 2 and the buffer.
+
+Enlarging them at the same current density, which their tracking needs, costs
+100 uA a finger, and the supply power at tt stands at 23.04 mW of the 24 mW
+limit. They were not enlarged in this release. Two fingers each would cut the
+spread by about a factor of 1.4 for 0.2 mA. The mismatch rows hold with wide
+margins over the 300 samples.

@@ -10,7 +10,8 @@ They worked concrete cases by hand and ran no simulation. Each finding below is
 kept with its failing case, its severity, the fix that was designed in, and the test
 or run that covers it. A second reading of the plan and the specification added the
 cases marked S. The status column says whether the covering run exists in this
-release, and what it showed where it was run.
+release, and what it showed where it was run. Section 3 holds the review of the
+first cut.
 
 2 Findings
 ==========
@@ -31,11 +32,12 @@ The table lists every finding with the run that covers it.
        temperature ratio, so NF at ss_hot and 5 GHz came near 5.3 dB.
      - serious
      - Budget rebuilt term by term and a series input coil Lg designed in. The
-       built stage has M1 at W 320 and 6 mA with Rf near 600 ohm, because a
-       wider M1 lost more NF to its gate capacitance than it gained in gm.
-     - sp bench nf row at every corner and nf_mismatch; the sp bench prints each
-       device's noise share. Run: NF 4.39 dB at ss_hot, 3.77 dB at tt, 3.97 dB
-       worst mismatch sample (schematic).
+       built stage has M1 with 56 fingers of 5 um at 5.7 mA, Rf near 800 ohm
+       and Lg 2 nH, because a wider M1 lost more NF to its gate capacitance
+       than it gained in gm.
+     - sp bench nf row at every corner and nf_mismatch; the diag bench prints
+       each device's noise share. Run: NF 4.98 dB at ff_hot, 4.54 dB at
+       ss_hot, 3.44 dB at tt, 3.58 dB worst mismatch sample (extracted).
    * - R2
      - Cascode and sink gates fed only through the bias resistor had no RF ground,
        so S11 at 5 GHz came near -3 dB.
@@ -45,8 +47,8 @@ The table lists every finding with the run that covers it.
        bias RC lies between 10 and 25 ns (VB1: 1 kohm into 14.4 pF, the
        others 6 kohm into 2.5 pF).
      - sp bench s11, rollett_k and stability_mu rows at every corner. Run: S11
-       -8.7 dB at ss_hot, K at least 16.9 (schematic). A removed bypass as a
-       planted fault is not built yet.
+       -7.65 dB at ff_hot, K at least 15.6, mu at least 1.049 (extracted). A
+       removed bypass as a planted fault is not built yet.
    * - R3
      - Swings were budgeted with the wrong corner's gain, OUT2 too low for M4 at
        -24 dBm, and the follower's sink ceiling ignored.
@@ -54,9 +56,10 @@ The table lists every finding with the run that covers it.
      - OUT2 lifted by a level shift in M3's self-bias (an lvt copy's current
        through Rls), buffer sink at 5 mA. A2 is above the 7 dB of the plan and
        the chain's gain near 18 dB, which the P1dB row still meets.
-     - p1db row at every corner; the tone bench prints OUT2's margin over M4's
-       saturation voltage. Run: P1dB -23.1 dBm at ss_cold, OUT2 margin 0.71 V at
-       ss_cold (schematic). The slow and cold crossing run is not made yet.
+     - p1db row at every corner and at the crossings; the diag bench prints
+       OUT2's margin over M4's saturation voltage. Run: P1dB -23.2 dBm at
+       ss_cold (extracted), OUT2 margin 0.69 V at ss_cold (schematic); the
+       crossings are in doc/crossings.rst.
    * - R4
      - A VB2 replica of the wrong device type (or with the wrong drain voltage)
        puts stage 2's current far from 1.5 mA and supply power over the limit.
@@ -65,22 +68,23 @@ The table lists every finding with the run that covers it.
        the same level shift sets a reference OUT2, and a comparator moves VB2
        until an M4 copy carrying a fixed current has that drain voltage.
      - startup bench power row at tt, supply current printed by the tone bench at
-       every corner. Run: 22.96 mW at tt, supply current 12.9 to 14.5 mA over the
-       corners (schematic).
+       every corner. Run: 23.04 mW at tt, supply current 12.5 to 13.5 mA over the
+       corners (extracted).
    * - R5
      - OUT1 carried 0.8 to 0.95 pF, so A1, S21, S11 and NF failed at ss_hot.
      - serious
      - OUT1 limited to 0.5 pF: stage 2 near gm/Id 10, a narrow M1c, gain moved
        into stage 1, a series coil Ls12 between OUT1 and IN2.
-     - sp bench s21, s11 and nf rows at ss_hot; the sp bench prints the OUT1
-       capacitance. Run: S21 18.3 dB at ss_hot, OUT1 susceptance 71 fF at tt
-       with the RL1 and Rf branches taken out (schematic).
+     - sp bench s21, s11 and nf rows at ss_hot; the sp bench prints the
+       capacitance on each side of Ls12. Run: S21 15.7 dB at ss_hot; at tt 65 fF
+       on OUT1's side and 76 fF into stage 2, whose Miller term is included
+       (extracted).
    * - R6
      - An nfet_01v8 follower's source sat too low for the sink cascode, so the
        output clipped at -24 dBm.
      - serious
      - M5 is an nfet_01v8_lvt.
-     - p1db row at ss_cold; the tone bench prints M5's source voltage. Run: M5's
+     - p1db row at ss_cold; the diag bench prints M5's source voltage. Run: M5's
        source at 0.77 V at ss_cold (schematic).
    * - R7
      - A plain cascoded diode stack put IREF above the supply at ss_cold, and VBC
@@ -89,7 +93,7 @@ The table lists every finding with the run that covers it.
      - Wide-swing cascode bias, IREF at 1.1 V or less.
      - startup bench with IREF fed by a PMOS current source from VDD at every
        corner; the tone bench prints the IREF pin voltage. Run: IREF pin at
-       0.88 V at ss_cold, settled in 523 ns (schematic).
+       0.88 V at ss_cold, settled in 793 ns (extracted).
    * - m1
      - The block diagram drew coils as DC shorts and M3 as OUT1's load.
      - minor
@@ -99,7 +103,7 @@ The table lists every finding with the run that covers it.
      - Stage 2 had no defined load, so its gain tilted 4 to 5 dB across the band.
      - minor
      - Rf2-Cf2 shunt feedback sets A2.
-     - sp bench prints the S21 ripple. Run: 0.9 dB at tt (schematic).
+     - sp bench prints the S21 ripple. Run: 0.85 dB at tt (extracted).
    * - m3
      - Taking the pulse's positive lobe moved the error by 2 to 5 dB.
      - minor
@@ -120,29 +124,117 @@ The table lists every finding with the run that covers it.
        settles late.
      - minor
      - The start-up run lasts 3 us, bias RCs under 25 ns.
-     - startup_settle row. Run: 523 ns worst, at ss_cold (schematic).
+     - startup_settle row. Run: 793 ns worst, at ss_cold (extracted).
    * - m7
      - At ss, 85 C, 1.62 V with resistors low, stage 1 loses up to 2.3 dB.
      - minor
      - Worst-corner S21 budget kept at 12 dB.
-     - Crossing run of the sp bench outside CI. Not made yet.
+     - ``make crossings``, outside CI. Run: S21 at least 14.6 dB over the
+       crossings (extracted, doc/crossings.rst).
    * - m8
      - The follower alone gave 19 to 32 ohm of output resistance, so S22 was
        -7 to -13 dB.
      - minor
      - Series Rs of about 25 ohm ahead of Cout.
-     - sp bench s22 row at every corner. Run: -17.1 dB at ff_cold (schematic).
+     - sp bench s22 row at every corner. Run: -16.4 dB at ff_cold (extracted).
    * - m9
      - The headroom table used nominal RL1.
      - minor
      - Table recomputed at the high resistor corner.
-     - tone bench DC prints at ss_cold. Run: OUT1 at 0.64 V at ss_cold, so the
-       0.88 V of the plan's table is not reached with M1 at 6 mA (schematic).
+     - tone bench DC prints at ss_cold. Run: OUT1 at 0.74 V at ss_cold, so the
+       0.88 V of the plan's table is not reached; M1c keeps 0.10 V over
+       saturation under the -24 dBm swing (extracted tone, schematic diag).
    * - S1
      - Every row is run on schematics with estimated wire loads, so a drawn
        wiring load on OUT1 could move S21 below 10 dB while CI still passes.
      - serious
-     - The three signal stages are to be drawn, extracted and substituted into the
-       whole chain in a configuration of kind analog for the sp, pulse, tone and
-       startup rows at every corner; only p1db and the bias block stay schematic.
-     - Not built yet: listed in signoff/pending until the layout exists.
+     - The three signal stages are drawn and carry their layout key in the
+       models configuration, so every locked row, p1db included, is judged with
+       all three extracted in the chain; only the bias block stays a
+       schematic. Each stage also has a configuration of kind analog with one
+       row on the chain with that stage alone extracted.
+     - signoff run on the four configurations in signoff/. Run: every binding row
+       met on the extracted chain, NF 4.98 dB and S21 13.9 dB at ff_hot; the
+       table's note names emmlna_bias alone as a schematic.
+
+3 Review of the first cut
+=========================
+
+The landed first cut was read block by block and run at the locked corners and at
+crossings outside them. The table lists each finding with the run that covers it.
+Figures marked extracted come from ``signoff run signoff/emmlna.toml`` with the
+three drawn stages extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 27 38
+
+   * - #
+     - Failing case
+     - Fix
+     - Covering test or run, status
+   * - F1
+     - NF 5.73 dB at ff_hot: M1 fell to 5.43 mA and gm1 to 53 mS, the stage-2
+       stack to 1.11 mA.
+     - Replicas fixed (F2); Rf near 800 ohm, Lg 2 nH, Rg1 near 5 kohm, M1 with
+       56 fingers. The 4.6 dB target at every corner is not reached.
+     - nf row at ff_hot and ``make crossings``. Run: 4.98 dB at ff_hot, 4.54 dB
+       at ss_hot (extracted); worst crossing 4.75 dB. Three attempts to gain more
+       in design notes 7.3 and 7.4.
+   * - F2
+     - The bias block's notes claimed its narrow replicas tracked within 5%;
+       M1 was 9% and the stack 26% low at ff_hot.
+     - Every replica is one finger of the device it copies, with the same
+       finger width, length and drain voltage. The claim is corrected in the
+       design notes.
+     - Operating-point deck at the five corners and the diag bench. Run: M1 at
+       56.3 to 61.5 times IREF, stage 2 at 1.39 to 1.53 mA, M6 at 4.90 to
+       5.23 mA (schematic).
+   * - F3
+     - S21 spread with 0.64 dB sigma over the 10 locked mismatch samples; the
+       driver was not named.
+     - 300 samples run outside CI; the driver named in the design notes.
+     - s21_mismatch and nf_mismatch rows; ``make mismatch``. Run: see design
+       notes 9.
+   * - F4
+     - P1dB taken from bursts; a settled tone could compress elsewhere.
+     - None: a settled sweep measured within 0.03 dB of the bursts at tt and
+       ss_cold. The datasheet's settled sweep comes with the datasheet.
+     - p1db row. Run: -23.2 dBm at ss_cold (extracted). Settled sweep plot not
+       built yet (datasheet).
+   * - F5
+     - Device probes in the benches become ngspice errors once a stage is
+       extracted, which voids every row of those benches.
+     - Row-holding benches read only top-cell nets and coil elements; device
+       prints moved to the diag bench, run with ``--schematic``.
+     - sp and tone rows on the extracted chain. Run: every row has a figure at
+       every corner (extracted); the diag bench is not run by signoff run.
+   * - F6
+     - The VB2 replica loop's stability was claimed, not shown.
+     - Loop bench: loop gain by Tian's double injection, opened inside the bias
+       netlist at RSH, which keeps the DC point. CC raised to 2 pF.
+     - bias_loop_margin row. Run: 52.7 to 65.6 degrees at 36 to 70 MHz
+       (extracted stages, schematic bias).
+   * - F7
+     - With ss_hot at high resistors the locked corners missed hot with low
+       resistors.
+     - ss_hot moved to low resistors in the lock; crossings run on the
+       extracted chain.
+     - nf row at ss_hot; doc/crossings.rst. Run: 4.54 dB at ss_hot
+       (extracted).
+   * - F8
+     - M1 and M1c as one array in shared diffusion cannot match LVS.
+     - Two generator devices joined by a short strap, for M1 and M1c and for
+       M6 and M6c.
+     - LVS of stage 1 and the buffer. Run: both match (signoff run, kind
+       analog).
+   * - F9
+     - A circuit fault patched into a drawn stage's SPICE file is not
+       simulated once the stage is extracted.
+     - Circuit faults go into the bias block or the coils; a drawn stage's
+       fault into its layout script.
+     - Faults check. Not built yet (listed in signoff/pending).
+   * - F10
+     - A model with committed parameters contradicts the specification.
+     - The model bench fits at each corner from its own transistor runs.
+     - model_s21 row. Not built yet (listed in signoff/pending).

@@ -2,9 +2,9 @@
 * emmlna_bias.spice    replica bias for all three stages
 * ============================================================================
 * Every replica is one finger of the device that it copies, with that
-* device's finger width, length and drain voltage, and every NMOS that sets
-* a current from IREF is one M1 finger. Replicas of another finger width
-* drifted by up to 30% against their devices over the corners.
+* device's finger width, length and drain voltage, and every NMOS that sets a
+* stage's current from IREF is one M1 finger. Keep it so: replicas of another
+* finger width drifted by up to 30% against their devices over the corners.
 
 .subckt emmlna_bias IREF VB1 VBC VB2 VBN VBNC VDD VSS
 
@@ -39,7 +39,8 @@ XMMC     PGATE    IREF     MASTER_M VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15
 +        ad=4.35 as=5.075 pd=34.35 ps=40.075
 
 * MMP: 12 fingers of W 8 L 1, the unit of every PMOS copy. Long for low
-* DIBL, wide so PGATE stays above 0.6 V and MMC saturated at ss_cold.
+* DIBL, wide for a small Vsg: PGATE sits at 0.64 V at tt and 0.41 V at
+* ss_cold, which keeps MMC saturated.
 XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12
 +        ad=13.92 as=16.24 pd=51.48 ps=60.06
 
@@ -155,7 +156,9 @@ XMBA     MIRROR   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.73 l=1 nf=1
 XMBB     VB2_INT  IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=1.33 l=1 nf=1
 +        ad=0.3857 as=0.3857 pd=3.24 ps=3.24
 
-* RSH about 33 kohm: 0.38 to 0.49 V shift with MBB's and MLEAK's current
+* RSH about 33 kohm: 0.38 to 0.49 V shift with MBB's and MLEAK's current.
+* The loop bench opens the VB2 loop at its COMP_OUT end, by this instance's
+* name, so keep both.
 XRSH     COMP_OUT VB2_INT  VSS      sky130_fd_pr__res_high_po w=0.35 l=33
 
 * CC 2 pF: dominant pole of the VB2 loop, which crosses unity near 60 MHz,

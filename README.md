@@ -8,16 +8,17 @@ and an NMOS source follower drives the 50 ohm input of the next stage. A replica
 100 uA reference current, biases all three stages. The coils are lumped models with a Q of 10 and lie outside
 the drawn core.
 
-This release is the first cut of the whole circuit as transistors, on the schematic with estimated wire loads.
-No block is drawn yet. The IP has no digital control and this release holds no logic.
+The three signal stages are drawn in Magic, and every row of the specification is judged with all three
+extracted in the chain. The bias block is not drawn in this release and is simulated from its schematic. The
+IP has no digital control and this release holds no logic.
 
 ## 1 Block diagram
 
 ```
-RFIN --[Lg 1.5 nH]--> emmlna_stage1 --OUT1--[Ls12 1 nH]--> emmlna_stage2 --OUT2--[Lp2 3 nH]--> emmlna_buffer --> RFOUT
-                      M1, M1c cascode                       M3 pfet over M4 lvt                  M5 lvt follower
-                      Rf-Cf shunt feedback                  Rf2-Cf2 shunt feedback               M6, M6c sink, Rs, Cout
-                      RL1, then Lp1 4 nH to VDD
+RFIN --[Lg 2 nH]--> emmlna_stage1 --OUT1--[Ls12 1 nH]--> emmlna_stage2 --OUT2--[Lp2 3 nH]--> emmlna_buffer --> RFOUT
+                    M1, M1c cascode                       M3 pfet over M4 lvt                  M5 lvt follower
+                    Rf-Cf shunt feedback                  Rf2-Cf2 shunt feedback               M6, M6c sink, Rs, Cout
+                    RL1, then Lp1 4 nH to VDD
 IREF --> emmlna_bias --> VB1, VBC (stage 1), VB2 (stage 2), VBN, VBNC (buffer)
 ```
 
@@ -31,37 +32,55 @@ Stage 1 and stage 2 each invert and the follower does not, so RFOUT is in phase 
 | VDD   | supply    | 1.62 to 1.98 V |
 | VSS   | supply    | ground and substrate |
 
+Each bias voltage is made by a replica that is one finger of the device it biases, with that device's finger
+width, length and drain voltage: M1 copies IREF 56 times, stage 2 carries 1.5 mA and the buffer's sink 5 mA.
+The VB2 replica loop holds M4's drain at the stage's own output voltage.
+
 ## 2 Results
 
-The table below gives each binding row of the specification at its worst corner. Every figure comes from
-`signoff run signoff/emmlna.toml` on the schematic with estimated wire loads (no extracted layout yet), at the
-corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C); the bench
-and the worst corner are named beside it.
+The table below gives each binding row of the specification at its worst corner, on the schematic and with
+the three stages extracted. The extracted figures come from `signoff run signoff/emmlna.toml`, and the
+schematic figures from `signoff sim signoff/emmlna.toml BENCH --schematic` for each bench, both at the five
+locked corners: tt (1.8 V, 27 C), ss_hot and ff_hot (1.62 V, 85 C, resistors and capacitors low), ss_cold
+(1.62 V, 0 C, high) and ff_cold (1.98 V, 0 C, low). The schematic here has no estimated wire loads, since a
+drawn stage's netlist holds only its devices. The bias block is a schematic in both columns.
 
-| Row | Limit | Worst figure (schematic) | Bench, worst corner | Met |
-|-----|-------|--------------------------|---------------------|-----|
-| NF, 3.1 to 5 GHz | at most 5 dB | 4.39 dB | sp, ss_hot | yes |
-| S21, 3.1 to 5 GHz | at least 10 dB | 16.5 dB | sp, ff_cold | yes |
-| S11, 3.1 to 5 GHz | at most -7 dB | -8.7 dB | sp, ss_hot | yes |
-| S22, 3.1 to 5 GHz | at most -8 dB | -17.1 dB | sp, ff_cold | yes |
-| Input P1dB at 4 GHz | at least -24 dBm | -23.1 dBm | p1db, ss_cold | yes |
-| Rollett K, 0.1 to 15 GHz | above 1 | 16.9 | sp, tt | yes |
-| mu, 0.1 to 15 GHz | above 1 | 1.04 | sp, ff_cold | yes |
-| Monocycle peak against S21 at 4 GHz | within 1.5 dB | -0.54 dB | pulse, ss_hot | yes |
-| 4 GHz tone gain, whole circuit in transient | at least 10 dB | 17.0 dB (18.4 dB at tt) | tone, ff_cold | yes |
-| Supply current settled to 1% after the ramp | at most 1000 ns | 523 ns | startup, ss_cold | yes |
-| Output with no input after start-up | at most 10 mV peak to peak | under 1e-9 mV | startup, every corner | yes |
-| Supply power at tt | at most 24 mW | 22.96 mW | startup, tt | yes |
-| S21, 10 mismatch samples at tt | at least 10 dB | 16.4 dB | sp, tt | yes |
-| NF, 10 mismatch samples at tt | at most 5 dB | 3.97 dB | sp, tt | yes |
-| Model S21 at 4 GHz against the transistors | within 1 dB | no figure | model bench not built | open |
+| Row | Limit | Schematic, worst corner | Extracted, worst corner | Bench | Met |
+|-----|-------|-------------------------|-------------------------|-------|-----|
+| NF, 3.1 to 5 GHz | at most 5 dB | 4.85 dB, ff_hot | 4.98 dB, ff_hot | sp | yes |
+| S21, 3.1 to 5 GHz | at least 10 dB | 14.4 dB, ff_hot | 13.9 dB, ff_hot | sp | yes |
+| S11, 3.1 to 5 GHz | at most -7 dB | -6.70 dB, ff_hot | -7.65 dB, ff_hot | sp | yes, extracted |
+| S22, 3.1 to 5 GHz | at most -8 dB | -17.1 dB, ff_cold | -16.4 dB, ff_cold | sp | yes |
+| Input P1dB at 4 GHz | at least -24 dBm | -23.1 dBm, ss_cold | -23.2 dBm, ss_cold | p1db | yes |
+| Rollett K, 0.1 to 15 GHz | above 1 | 10.1, ff_cold | 15.6, ff_cold | sp | yes |
+| mu, 0.1 to 15 GHz | above 1 | 1.044, ff_cold | 1.049, ff_cold | sp | yes |
+| Monocycle peak against S21 at 4 GHz | within 1.5 dB | 1.06 dB, ff_cold | -0.54 dB, ss_cold | pulse | yes |
+| 4 GHz tone gain, whole circuit in transient | at least 10 dB | 15.2 dB, ff_hot | 14.5 dB, ff_hot | tone | yes |
+| Supply current settled to 1% after the ramp | at most 1000 ns | 765 ns, ss_cold | 793 ns, ss_cold | startup | yes |
+| Output with no input after start-up | at most 10 mV peak to peak | under 1e-6 mV | under 1e-6 mV | startup | yes |
+| VB2 replica loop phase margin | at least 45 degrees | 52.2, ss_hot | 52.7, ss_hot | loop | yes |
+| Supply power at tt | at most 24 mW | 23.04 mW | 23.04 mW | startup | yes |
+| S21, 10 mismatch samples at tt | at least 10 dB | 17.2 dB | 17.4 dB | sp | yes |
+| NF, 10 mismatch samples at tt | at most 5 dB | 3.48 dB | 3.58 dB | sp | yes |
+| Model S21 at 4 GHz against the transistors | within 1 dB | no figure | no figure | model (not built) | open |
 
-The stretch rows stand as follows: NF at tt 3.77 dB (at most 4 dB, met), S22 -17.1 dB (at most -10 dB, met),
-S11 -8.7 dB (at most -10 dB, missed at every corner). mu is close to 1 at the low end of the sweep because the
-amplifier is nearly unilateral, so mu there is close to 1 / |S22|, and |S22| approaches 1 below 0.2 GHz where Cout
-blocks the output.
+Drawing the stages cost 0.13 dB of NF and 0.46 dB of S21 at ff_hot, and moved S11 there from -6.70 to
+-7.65 dB, because the drawn input's capacitance improves the match at the low band edge. NF at ff_hot meets
+its limit with 0.02 dB to spare, and misses the 4.6 dB that the design aimed for. The stretch rows stand as
+follows on the extracted chain: NF at tt 3.44 dB (at most 4 dB, met), S22 -16.4 dB (at most -10 dB, met),
+S11 -7.65 dB (at most -10 dB, missed at ff_hot).
 
-Typical curves from `make sim CORNER=tt` and `make pulse CORNER=tt` (schematic, tt):
+Each drawn stage also has a configuration of its own (`signoff/emmlna_stage1.toml` and its kin), which runs
+DRC, LVS and extraction on that stage and judges one row on the chain with that stage alone extracted: NF
+for stage 1, S21 for stage 2 and S22 for the buffer.
+
+`make crossings` runs the sp, p1db and pulse benches at the 36 crossings of process, passives, supply and
+temperature that no locked corner covers, on the same netlists. Its generated table is `doc/crossings.rst`.
+One crossing misses a row: S11 at ff, 1.62 V, 85 C with resistors and capacitors high. It is listed in
+`signoff/pending` with its figure and the attempts made. The 300-sample mismatch run at tt is recorded in
+`doc/design_notes.rst`.
+
+Typical curves from `make sim CORNER=tt` and `make pulse CORNER=tt` (extracted stages, tt):
 
 ![S-parameters and NF at tt](doc/plots/sp_tt.png)
 
@@ -71,32 +90,53 @@ Everything that is not built yet, and every row that is not met, is listed in `s
 prints. The design review of the plan, with the run that covers each finding, is in `doc/design_review.rst`,
 and the design failures met while building are in `doc/design_notes.rst`.
 
-## 3 Use
+## 3 Layout
+
+Each stage is drawn by one Magic Tcl script in `layout/`, which places the kit's device generators and wires
+them by explicit paths. The areas below are those that `signoff run` reports for each stage's configuration.
+
+| Stage | Size | Area |
+|-------|------|------|
+| emmlna_stage1 | 138 x 127 um | 17,485 um2 |
+| emmlna_stage2 | 83 x 59 um | 4,912 um2 |
+| emmlna_buffer | 112 x 91 um | 10,202 um2 |
+
+The MIM banks take most of each stage. In stage 1, the VB1 bypass lies along the bottom with its bottom plate
+as the VSS sheet, and Cin, the M1 and M1c pair with Cf, Rf and RL1 above it, and the VBC bypass sit on top.
+
+![Stage 1 layout](doc/plots/emmlna_stage1.png)
+
+## 4 Use
 
 Two commands do all the set-up on a fresh machine of the project's kind:
 
 ```
 make sim CORNER=tt     # S11, S21, S22 and NF at one corner, curves in doc/plots/
-make test              # tcltest cases, then signoff run on every configuration in signoff/
+make test              # tcltest cases, the layout, then signoff run on every configuration in signoff/
 ```
 
-`make p1db`, `make pulse`, `make tone` and `make startup` run one bench at `CORNER`. `make test` is the test
-command that CI runs (`.ci/run`, which installs what the checks use and prints its wall time).
+`make p1db`, `make pulse`, `make tone`, `make startup` and `make loop` run one bench at `CORNER`, and
+`make diag` prints every device's operating point and noise share on the schematic. `make layout` draws the
+three stages into `build/layout/`, and `make layout-plots` renders them into `doc/plots/`. `make crossings`
+and `make mismatch` are the sweeps outside CI. `make test` is the test command that CI runs (`.ci/run`,
+which installs what the checks use and prints its wall time).
 
-## 4 Tools
+## 5 Tools
 
 The project needs `signoff`, the project's tested sign-off command, installed on the machine; only its last
 line SIGNOFF PASS means signed off. While anything stands in `signoff/pending` it ends in SIGNOFF OPEN. It
-also needs ngspice 45, Tcl 8.6 with tcltest, and the sky130A kit in `$PDK_ROOT`. gnuplot comes from Debian's
-package gnuplot-nox, which `make` and `.ci/run` install when it is missing.
+also needs ngspice 45, Magic, Tcl 8.6 with tcltest, and the sky130A kit in `$PDK_ROOT`; signoff runs KLayout
+and Netgen for DRC and LVS. gnuplot comes from Debian's package gnuplot-nox, which `make` and `.ci/run`
+install when it is missing. `make layout-plots` uses KLayout's Python module (`$PYTHON_EXE`).
 
-## 5 Files
+## 6 Files
 
 | Path | Content |
 |------|---------|
 | spice/ | one block a file, the coil model, emmlna_core.spice and emmlna.spice |
-| bench/ | the ngspice decks: sp, tone, p1db, pulse, startup |
-| tcl/ | measurement library (emmlna::measure), the benches' post steps and the plot scripts |
-| signoff/ | sign-off configuration, the locked limits copy, the pending list |
+| layout/ | one Magic Tcl script a drawn stage, and the picture script |
+| bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, diag) and the loop bench's script |
+| tcl/ | measurement library (emmlna::measure), the benches' post steps, the crossings sweep and the plot scripts |
+| signoff/ | sign-off configurations, the locked limits copies, the pending list |
 | tests/ | tcltest cases; tests/cases holds the project's own inputs |
-| doc/ | design review, design notes, plots |
+| doc/ | design review, design notes, crossings table, plots |

@@ -193,9 +193,13 @@ three drawn stages extracted.
    * - F3
      - S21 spread with 0.64 dB sigma over the 10 locked mismatch samples; the
        driver was not named.
-     - 300 samples run outside CI; the driver named in the design notes.
-     - s21_mismatch and nf_mismatch rows; ``make mismatch``. Run: see design
-       notes 9.
+     - 300 samples run outside CI. The driver is the reference itself: M1R and
+       MMN, one M1 finger each, move every stage's current together. They are
+       not enlarged, since each added finger costs 100 uA against 0.96 mW of
+       power margin at tt.
+     - s21_mismatch and nf_mismatch rows; ``make mismatch``. Run: S21 sigma
+       0.46 dB, worst 16.8 dB; NF sigma 0.085 dB, worst 3.75 dB over 300
+       samples (extracted); design notes 9.
    * - F4
      - P1dB taken from bursts; a settled tone could compress elsewhere.
      - None: a settled sweep measured within 0.03 dB of the bursts at tt and

@@ -34,7 +34,7 @@ XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.35 l=5
 * Cascode pair
 * ----------------------------------------------------------------------------
 * M1 W 280: 56 fingers of 5 um, each copying the bias block's M1R at IREF,
-* so 5.6 mA. More fingers bought under 0.05 dB of NF at the hot corners for
+* so 5.7 mA at tt. More fingers bought under 0.05 dB of NF at the hot corners for
 * 0.7 mW, and a wider M1's gate capacitance costs NF at 5 GHz.
 XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56
 +      ad=40.6 as=42.05 pd=296.24 ps=306.82
@@ -51,7 +51,7 @@ XCbcb  VBC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * ----------------------------------------------------------------------------
 * Load and feedback
 * ----------------------------------------------------------------------------
-* RL1 about 135 ohm: gain with Lp1 peaking, OUT1 near 0.96 V at tt, 0.64 V at ss_cold
+* RL1 about 135 ohm: gain with Lp1 peaking, OUT1 near 1.0 V at tt, 0.74 V at ss_cold
 XRL1   OUT1 LP1   VSS  sky130_fd_pr__res_high_po w=5.73 l=1.1
 
 * Rf about 800 ohm: its noise share at the hot corners is the largest after

@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide emmlna::plot 1.0
 
 namespace eval emmlna::plot {
-    namespace export plot_arguments read_inputs run_gnuplot
+    namespace export plot_arguments read_inputs run_gnuplot netlist_label
 }
 
 # RUN_DIR OUT.png CORNER, or a usage message and exit 2
@@ -38,4 +38,20 @@ proc emmlna::plot::run_gnuplot {script template fields} {
         puts stderr "[file tail $script]: gnuplot: $message"
         exit 1
     }
+}
+
+# "extracted stages" where signoff marked a cell of the run as extracted,
+# otherwise "schematic"; a run folder without its cells.spice fails
+proc emmlna::plot::netlist_label {dir} {
+    set path [file join $dir cells.spice]
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^\* \S+, extracted by } $text]} {
+        return "extracted stages"
+    }
+    return "schematic"
 }

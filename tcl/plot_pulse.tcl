@@ -13,6 +13,7 @@ namespace import emmlna::measure::* emmlna::plot::*
 lassign [plot_arguments [info script] $argv] dir png corner
 
 read_inputs [info script] {
+    set netlist [netlist_label $dir]
     set table [read_table [file join $dir pulse.dat]]
     set times [vector $table time real]
     set source [vector $table v(vs) real]
@@ -31,7 +32,7 @@ close $channel
 set template {
 set terminal pngcairo size 800,360 font ",10"
 set output "@PNG@"
-set title "emmlna schematic, pulse bench, corner @CORNER@"
+set title "emmlna, pulse bench, corner @CORNER@, @NETLIST@"
 set grid
 set xlabel "time (ns)"
 set ylabel "mV"
@@ -39,5 +40,5 @@ set xrange [0:1.5]
 plot "@DAT@" using 1:2 with lines lw 2 title "incident wave into 50 ohm", \
      "" using 1:3 with lines lw 2 title "output into 50 ohm"
 }
-run_gnuplot [info script] $template [list @PNG@ $png @DAT@ $curves @CORNER@ $corner]
+run_gnuplot [info script] $template [list @PNG@ $png @DAT@ $curves @CORNER@ $corner @NETLIST@ $netlist]
 puts "wrote $curves and $png"

@@ -13,6 +13,7 @@ namespace import emmlna::measure::* emmlna::plot::*
 lassign [plot_arguments [info script] $argv] dir png corner
 
 read_inputs [info script] {
+    set netlist [netlist_label $dir]
     set sp [read_table [file join $dir sp.dat]]
     set freqs [vector $sp frequency real]
     set s11 [db20_list [cabs_list [vector $sp S_1_1 complex]]]
@@ -41,7 +42,7 @@ close $channel
 set template {
 set terminal pngcairo size 800,560 font ",10"
 set output "@PNG@"
-set multiplot layout 2,1 title "emmlna schematic, sp bench, corner @CORNER@"
+set multiplot layout 2,1 title "emmlna, sp bench, corner @CORNER@, @NETLIST@"
 set grid
 set xrange [0:15]
 set xlabel "frequency (GHz)"
@@ -60,5 +61,5 @@ plot "@DAT@" index 1 using 1:2 with linespoints lw 2 title "NF", \
      5 with lines dt 2 lc rgb "gray" title "limit"
 unset multiplot
 }
-run_gnuplot [info script] $template [list @PNG@ $png @DAT@ $curves @CORNER@ $corner]
+run_gnuplot [info script] $template [list @PNG@ $png @DAT@ $curves @CORNER@ $corner @NETLIST@ $netlist]
 puts "wrote $curves and $png"

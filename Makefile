@@ -60,6 +60,8 @@ JOBS ?= 6
 crossings: deps layout
 	rm -rf build/crossings
 	tclsh tcl/crossings.tcl configs build/crossings
+	@# a run whose row misses exits 1, and the table lists it; the table step
+	@# fails where a run printed no figure at all
 	-xargs -P $(JOBS) -d '\n' -n 1 sh -c < build/crossings/jobs.txt
 	tclsh tcl/crossings.tcl table build/crossings doc/crossings.rst
 

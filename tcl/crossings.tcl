@@ -235,7 +235,9 @@ proc crossings::write_table {dir out} {
         }
     }
     lappend lines ""
-    lappend lines "Stretch rows, printed and gating nothing:"
+    lappend lines "Stretch rows, printed and gating nothing. signoff sim prints every row at"
+    lappend lines "every crossing, also a row that the specification states at the typical"
+    lappend lines "corner alone:"
     lappend lines ""
     lappend lines [table_text [worst $stretch]]
     if {[llength $failed] > 0} {

@@ -71,8 +71,9 @@ follows on the extracted chain: NF at tt 3.44 dB (at most 4 dB, met), S22 -16.4 
 S11 -7.65 dB (at most -10 dB, missed at ff_hot).
 
 Each drawn stage also has a configuration of its own (`signoff/emmlna_stage1.toml` and its kin), which runs
-DRC, LVS and extraction on that stage and judges one row on the chain with that stage alone extracted: NF
-for stage 1, S21 for stage 2 and S22 for the buffer.
+DRC, LVS and extraction on that stage and judges one row on the chain with that stage alone extracted. In
+`signoff run` on each, all three end in SIGNOFF PASS, with NF 4.94 dB at ff_hot for stage 1, S21 13.9 dB
+at ff_hot for stage 2 and S22 -16.5 dB at ff_cold for the buffer.
 
 `make crossings` runs the sp, p1db and pulse benches at the 36 crossings of process, passives, supply and
 temperature that no locked corner covers, on the same netlists. Its generated table is `doc/crossings.rst`.

@@ -11,7 +11,7 @@ STAGES  := emmlna_stage1 emmlna_stage2 emmlna_buffer
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps sim p1db pulse tone startup loop diag layout layout-plots crossings mismatch test unit signoff clean
+.PHONY: all deps sim p1db pulse tone startup loop diag layout pex layout-plots crossings mismatch test unit signoff clean
 
 all: test
 
@@ -79,6 +79,14 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$@ was not written, see build/layout/$*.log" >&2; exit 1; }
+
+# extracted netlists of the drawn stages in build/extracted/, then the sp bench
+# at CORNER on the chain that simulates them
+pex: layout
+	@for stage in $(STAGES); do \
+	  signoff extract signoff/$$stage.toml $$stage || exit 1; \
+	done
+	signoff sim $(CONFIG) sp --corner $(CORNER)
 
 # pictures of the drawn stages, committed in doc/plots
 layout-plots: layout

@@ -34,7 +34,7 @@ let m1c_vds_v   = v(xdut.out1) - v(xdut.xcore.xs1.d1)
 let m1c_margin_v = m1c_vds_v - @m.xdut.xcore.xs1.xm1c.msky130_fd_pr__nfet_01v8[vdsat]
 let m4_id_ma    = @m.xdut.xcore.xs2.xm4.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let out2_margin_v = v(xdut.out2) - @m.xdut.xcore.xs2.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m3_margin_v = v(vdd) - v(xdut.out2) + @m.xdut.xcore.xs2.xm3.msky130_fd_pr__pfet_01v8[vdsat]
+let m3_margin_v = v(vdd) - v(xdut.out2) - @m.xdut.xcore.xs2.xm3.msky130_fd_pr__pfet_01v8[vdsat]
 let m5_source_v = v(xdut.xcore.xs3.s5)
 let m6_id_ma    = @m.xdut.xcore.xs3.xm6.msky130_fd_pr__nfet_01v8[id] * 1e3
 let m6_margin_v = v(xdut.xcore.xs3.d6) - @m.xdut.xcore.xs3.xm6.msky130_fd_pr__nfet_01v8[vdsat]

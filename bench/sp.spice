@@ -54,27 +54,27 @@ wrdata noise.dat inoise_spectrum onoise_spectrum
 * Node capacitance at 4 GHz on each side of Ls12, from the probe's current
 * less what leaves through the coils. The coils are never drawn, so their
 * elements keep their names once the stages are extracted.
-alter vsn acmag = 0
-alter iprb1 acmag = 1
-ac lin 1 4e9 4e9
-let w = 2 * pi * 4e9
+setplot const
+let w       = 2 * pi * 4e9
 let rs_lp1  = @r.xdutn.xlp1.rs[resistance]
 let rp_lp1  = @r.xdutn.xlp1.rp[resistance]
 let rs_ls12 = @r.xdutn.xls12.rs[resistance]
 let rp_ls12 = @r.xdutn.xls12.rp[resistance]
+alter vsn acmag = 0
+
+alter iprb1 acmag = 1
+ac lin 1 4e9 4e9
 let i_lp1  = (v(xdutn.lp1) - v(xdutn.xlp1.mid)) / rs_lp1 + v(xdutn.lp1) / rp_lp1
 let i_ls12 = (v(xdutn.out1) - v(xdutn.xls12.mid)) / rs_ls12 + (v(xdutn.out1) - v(xdutn.in2)) / rp_ls12
 let out1_cap = imag((1 - i_lp1 - i_ls12) / v(xdutn.out1)) / w * 1e15
 echo "out1_cap_ff = $&out1_cap"
 
+* the same coil current, now flowing back out of IN2
 alter iprb1 acmag = 0
 alter iprb2 acmag = 1
 ac lin 1 4e9 4e9
-let w = 2 * pi * 4e9
-let rs_ls12 = @r.xdutn.xls12.rs[resistance]
-let rp_ls12 = @r.xdutn.xls12.rp[resistance]
-let i_back = (v(xdutn.out1) - v(xdutn.xls12.mid)) / rs_ls12 + (v(xdutn.out1) - v(xdutn.in2)) / rp_ls12
-let in2_cap = imag((1 + i_back) / v(xdutn.in2)) / w * 1e15
+let i_ls12 = (v(xdutn.out1) - v(xdutn.xls12.mid)) / rs_ls12 + (v(xdutn.out1) - v(xdutn.in2)) / rp_ls12
+let in2_cap = imag((1 + i_ls12) / v(xdutn.in2)) / w * 1e15
 echo "in2_cap_ff = $&in2_cap"
 .endc
 .end

@@ -7,7 +7,7 @@ emmlna design notes
 
 Each design failure met while building emmlna is kept here with its cause and
 its fix. Sections 2 to 6 cover the first cut, whose figures come from the
-schematic with estimated wire loads. Sections 7 to 10 cover closing the corners
+schematic with estimated wire loads. Sections 7 to 9 cover closing the corners
 and drawing the three signal stages. Every figure names the run that made it
 and its netlist: "schematic" for the SPICE netlists (since the stages were
 drawn, without estimated wire loads), "extracted" for the chain with the three
@@ -37,7 +37,7 @@ sign-off runs set for sky130. Device currents differed by up to 20% between the
 two, and the buffer sink replica, tuned in the scratch runs, gave 6 mA in M6
 instead of 5 mA under the sign-off settings, so supply power read 24.9 mW at tt.
 Every later figure comes from ``signoff sim`` or ``signoff run``, including the
-scratch benches of sections 7 to 10, which ran through ``signoff sim`` on
+scratch benches of sections 7 to 9, which ran through ``signoff sim`` on
 configurations kept under build/.
 
 2.3 Device probes on extracted stages
@@ -52,6 +52,14 @@ capacitance is taken from a probe current at OUT1 less the currents into the
 Lp1 and Ls12 coils, and IN2's the same way from the other side of Ls12. The
 device prints and noise shares moved to the diag bench, which holds no row and
 runs with ``--schematic``; signoff skips it in ``signoff run``.
+
+2.4 Sign of a PMOS saturation voltage
+-------------------------------------
+
+ngspice reports the saturation voltage of a pfet_01v8 as a positive number.
+The diag bench first added it to M3's source-drain voltage, so M3's margin
+read 0.87 V at tt where VDD less OUT2 is only 0.65 V. The bench now subtracts
+it: M3 keeps 0.44 V over saturation at tt and ff_cold (diag bench, schematic).
 
 3 Stage 1
 =========
@@ -211,7 +219,18 @@ and the loop's phase margin fell to 42.4 degrees at ss_hot (loop bench). CC went
 from 1 to 2 pF, which gives 52.7 to 65.6 degrees at 36 to 70 MHz (signoff run,
 loop bench, extracted).
 
-7.3 Noise figure when hot with low resistors
+7.3 Junction perimeters of the PMOS copies
+------------------------------------------
+
+The wider PMOS unit and the master's cascode were first given drain and source
+perimeters of about half what their fingers have (one side of each strip), and
+MMC a wrong source area. The values now follow the rule of every other device
+in the project: each strip's area is W times 0.29 um and its perimeter
+2 (W + 0.29) um. The loop's phase margin moved from 52.7 to 52.6 degrees at
+ss_hot and settling stayed at 793 ns at ss_cold (loop and startup benches,
+extracted stages, schematic bias).
+
+7.4 Noise figure when hot with low resistors
 --------------------------------------------
 
 With the currents held, NF at ff_hot stayed at 5.47 dB. Scratch variants
@@ -233,7 +252,7 @@ from 1.5 to 2 nH, the plan's ceiling, which moved S11 at ff_hot from -6.9 to
 meets the 5 dB limit with little margin and misses the 4.6 dB design target.
 At ss_hot it is 4.54 dB (extracted).
 
-7.4 Three attempts at the S11 crossing
+7.5 Three attempts at the S11 crossing
 --------------------------------------
 
 ``make crossings`` on the extracted chain found one crossing that misses a row:

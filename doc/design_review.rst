@@ -180,7 +180,7 @@ three drawn stages extracted.
        56 fingers. The 4.6 dB target at every corner is not reached.
      - nf row at ff_hot and ``make crossings``. Run: 4.98 dB at ff_hot, 4.54 dB
        at ss_hot (extracted); worst crossing 4.75 dB. Three attempts to gain more
-       in design notes 7.3 and 7.4.
+       in design notes 7.4 and 7.5.
    * - F2
      - The bias block's notes claimed its narrow replicas tracked within 5%;
        M1 was 9% and the stack 26% low at ff_hot.

@@ -164,18 +164,27 @@ stack [expr {$x - 0.4}] -0.3 [expr {$x + 0.4}] 0.3 1 4
 rect m4 [expr {$x - 0.5}] -0.3 [expr {$right_x + 1.7}] 0.3
 rect m4 [expr {$right_x + 1.1}] -0.3 [expr {$right_x + 1.7}] 1.6
 
+# metal1 and via1 on every source and drain stripe of a MOS centred at x y:
+# stripes of the given parity reach the strap row above, the others the one
+# below
+proc stripe_vias {centre_x centre_y nf up_parity} {
+    global pitch
+    set half [expr {$nf * $pitch / 2}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$centre_x - $half + $pitch * $k}]
+        set y [expr {$k % 2 == $up_parity ? $centre_y + 1.35 : $centre_y - 1.35}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 1.0}] [expr {$x + 0.13}] [expr {$y + 1.0}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.95}] [expr {$x + 0.13}] [expr {$y + 0.95}]
+    }
+}
+
 # ----------------------------------------------------------------------------
 # M3: sources to VDD in the upper half, drains to OUT2 in the lower half
 # ----------------------------------------------------------------------------
 set m3_half  [expr {$m3_nf * $pitch / 2}]
 set m3_left  [expr {$m3_x - $m3_half - 0.2}]
 set m3_right [expr {$m3_x + $m3_half + 0.2}]
-for {set k 0} {$k <= $m3_nf} {incr k} {
-    set x [expr {$m3_x - $m3_half + $pitch * $k}]
-    set y [expr {$k % 2 == 0 ? $m3_y + 1.35 : $m3_y - 1.35}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 1.0}] [expr {$x + 0.13}] [expr {$y + 1.0}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.95}] [expr {$x + 0.13}] [expr {$y + 0.95}]
-}
+stripe_vias $m3_x $m3_y $m3_nf 0
 
 # VDD plate over the sources and the n-well ring, strap to the top edge
 set y [expr {$m3_y + $m3_ring}]
@@ -195,12 +204,7 @@ rect m2 $m3_left [expr {$m3_y - 2.35}] [expr {$m3_right + 1.8}] [expr {$m3_y - 0
 set m4_half  [expr {$m4_nf * $pitch / 2}]
 set m4_left  [expr {$m4_x - $m4_half - 0.2}]
 set m4_right [expr {$m4_x + $m4_half + 0.2}]
-for {set k 0} {$k <= $m4_nf} {incr k} {
-    set x [expr {$m4_x - $m4_half + $pitch * $k}]
-    set y [expr {$k % 2 == 1 ? $m4_y + 1.35 : $m4_y - 1.35}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 1.0}] [expr {$x + 0.13}] [expr {$y + 1.0}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.95}] [expr {$x + 0.13}] [expr {$y + 0.95}]
-}
+stripe_vias $m4_x $m4_y $m4_nf 1
 
 # VSS plate over the sources and the substrate ring, strap down to Cb2a
 set y [expr {$m4_y - $m4_ring}]

@@ -36,13 +36,13 @@ XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 * MMC W 30 lvt: MMN's drain sits 0.05 to 0.1 V below REF_D, so the master
 * carries about 90 uA; the PMOS ratios below are set for that current
 XMMC     PGATE    IREF     MASTER_M VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
-+        ad=4.35 as=5.075 pd=34.35 ps=40.075
++        ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * MMP: 12 fingers of W 8 L 1, the unit of every PMOS copy. Long for low
 * DIBL, wide for a small Vsg: PGATE sits at 0.64 V at tt and 0.41 V at
 * ss_cold, which keeps MMC saturated.
 XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12
-+        ad=13.92 as=16.24 pd=51.48 ps=60.06
++        ad=13.92 as=16.24 pd=99.48 ps=116.06
 
 * ----------------------------------------------------------------------------
 * VBC, wide-swing cascode bias
@@ -52,7 +52,7 @@ XMMP     PGATE    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12
 
 * MPC 4 units: 30 uA
 XMPC     VBC_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4
-+        ad=4.64 as=6.96 pd=17.16 ps=25.74
++        ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * MCD W 1.1: M1c's current density at 30 uA
 XMCD     VBC_INT  VBC_INT  VBC_S    VSS  sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1
@@ -67,7 +67,7 @@ XRC      VBC_S    VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=10
 * ----------------------------------------------------------------------------
 * MPN 17 units: 127 uA, one M6 finger's share of 5 mA
 XMPN     VBN_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=136 l=1 nf=17
-+        ad=20.88 as=20.88 pd=77.22 ps=77.22
++        ad=20.88 as=20.88 pd=149.22 ps=149.22
 
 * M6CR W 5: M6c's current density, so M6R's drain sits at M6's
 XM6CR    VBN_INT  VBNC_INT M6R_D    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
@@ -79,7 +79,7 @@ XM6R     M6R_D    VBN_INT  VSS      VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=1
 
 * MPNC 4 units: 30 uA, to charge VBNC's bypass quickly
 XMPNC    VBNC_INT PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4
-+        ad=4.64 as=6.96 pd=17.16 ps=25.74
++        ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * MNCD W 1.3: M6c's current density at 30 uA
 XMNCD    VBNC_INT VBNC_INT VBNC_S   VSS  sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1
@@ -120,7 +120,7 @@ XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf
 
 * MPD 22 units: 165 uA, one M4 finger's share of 1.5 mA
 XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22
-+        ad=25.52 as=27.84 pd=94.38 ps=102.96
++        ad=25.52 as=27.84 pd=182.38 ps=198.96
 
 * M4R: one M4 finger, lvt W 5
 XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1

@@ -125,9 +125,9 @@ proc crossings::read_log {path} {
     foreach line [split $text \n] {
         if {[string match "row *" $line]} {
             lappend rows [parse_row $line]
-        } elseif {[regexp {^Not a sign-off\. ([^;]+);} $line -> note]} {
         }
     }
+    regexp -line {^Not a sign-off\. ([^;]+);} $text -> note
     if {[llength $rows] == 0 || $note eq ""} {
         fail "$path: the run printed no row lines or no closing line"
     }

@@ -118,7 +118,8 @@ make test              # tcltest cases, the layout, then signoff run on every co
 
 `make p1db`, `make pulse`, `make tone`, `make startup` and `make loop` run one bench at `CORNER`, and
 `make diag` prints every device's operating point and noise share on the schematic. `make layout` draws the
-three stages into `build/layout/`, and `make layout-plots` renders them into `doc/plots/`. `make crossings`
+three stages into `build/layout/`, `make pex` extracts them and runs the sp bench on the chain that
+simulates them, and `make layout-plots` renders them into `doc/plots/`. `make crossings`
 and `make mismatch` are the sweeps outside CI. `make test` is the test command that CI runs (`.ci/run`,
 which installs what the checks use and prints its wall time).
 

@@ -216,7 +216,7 @@ dropped:
 The PMOS unit is now W 8 L 1, the master carries 87 to 93 uA, and the copies'
 ratios are set for that. The wider MPD loads M4R_D, the VB2 loop's second pole,
 and the loop's phase margin fell to 42.4 degrees at ss_hot (loop bench). CC went
-from 1 to 2 pF, which gives 52.7 to 65.6 degrees at 36 to 70 MHz (signoff run,
+from 1 to 2 pF, which gives 52.6 to 65.5 degrees at 36 to 70 MHz (signoff run,
 loop bench, extracted).
 
 7.3 Junction perimeters of the PMOS copies

@@ -217,7 +217,7 @@ three drawn stages extracted.
      - The VB2 replica loop's stability was claimed, not shown.
      - Loop bench: loop gain by Tian's double injection, opened inside the bias
        netlist at RSH, which keeps the DC point. CC raised to 2 pF.
-     - bias_loop_margin row. Run: 52.7 to 65.6 degrees at 36 to 70 MHz
+     - bias_loop_margin row. Run: 52.6 to 65.5 degrees at 36 to 70 MHz
        (extracted stages, schematic bias).
    * - F7
      - With ss_hot at high resistors the locked corners missed hot with low

@@ -58,7 +58,7 @@ drawn stage's netlist holds only its devices. The bias block is a schematic in b
 | 4 GHz tone gain, whole circuit in transient | at least 10 dB | 15.2 dB, ff_hot | 14.5 dB, ff_hot | tone | yes |
 | Supply current settled to 1% after the ramp | at most 1000 ns | 765 ns, ss_cold | 793 ns, ss_cold | startup | yes |
 | Output with no input after start-up | at most 10 mV peak to peak | under 1e-6 mV | under 1e-6 mV | startup | yes |
-| VB2 replica loop phase margin | at least 45 degrees | 52.2, ss_hot | 52.7, ss_hot | loop | yes |
+| VB2 replica loop phase margin | at least 45 degrees | 52.1, ss_hot | 52.6, ss_hot | loop | yes |
 | Supply power at tt | at most 24 mW | 23.04 mW | 23.04 mW | startup | yes |
 | S21, 10 mismatch samples at tt | at least 10 dB | 17.2 dB | 17.4 dB | sp | yes |
 | NF, 10 mismatch samples at tt | at most 5 dB | 3.48 dB | 3.58 dB | sp | yes |

@@ -9,9 +9,12 @@ SIMDIR   = build/signoff/emmlna.sim.$(1)/spec/$(1)/$(CORNER)
 
 STAGES  := emmlna_stage1 emmlna_stage2 emmlna_buffer
 PYTHON_EXE ?= python3
+IVERILOG := iverilog -g2012
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps sim p1db pulse tone startup loop diag layout pex layout-plots crossings mismatch test unit signoff clean
+.PHONY: all deps sim p1db pulse tone startup loop diag layout pex layout-plots crossings mismatch \
+        plots-corners p1db-settled \
+        model model-records model-pulse test unit signoff datasheet clean
 
 all: test
 
@@ -23,6 +26,7 @@ deps:
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed: the project needs it for every run" >&2; exit 1; }
 	@command -v ngspice >/dev/null 2>&1 || { echo "ngspice is not installed" >&2; exit 1; }
 	@command -v magic >/dev/null 2>&1 || { echo "magic is not installed" >&2; exit 1; }
+	@command -v iverilog >/dev/null 2>&1 || { echo "iverilog is not installed" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Single benches at one corner
@@ -70,6 +74,24 @@ mismatch: deps layout
 	signoff sim $(CONFIG) sp --corner tt --samples 300 > build/mismatch_sp.log 2>&1
 	tail -n 20 build/mismatch_sp.log
 
+# S11, S21, S22 and NF of one run's sp folders at the five corners
+SP_RUN      ?= build/signoff/emmlna/spec/sp
+SP_RUN_NAME ?= signoff run $(CONFIG)
+
+plots-corners: deps
+	tclsh tcl/plot_corners.tcl $(SP_RUN) doc/plots/sp_corners.png "$(SP_RUN_NAME)"
+
+# settled 4 GHz tone beside the sign-off's bursts at tt and ss_cold, the two
+# corners side by side; a settled corner takes about 17 minutes on one thread
+SWEEPS      := sweeps/emmlna_sweeps.toml
+SETTLED_DIR := build/p1db_settled
+SETTLED_RUN := signoff sim $(SWEEPS) p1db_settled p1db --corner tt,ss_cold -j 2 --out $(SETTLED_DIR)
+
+p1db-settled: deps layout
+	@# a missed p1db row exits 1, and the table and plot still record it
+	-$(SETTLED_RUN)
+	tclsh tcl/plot_p1db.tcl $(SETTLED_DIR) doc/plots/p1db_settled.png doc/p1db_settled.csv "$(SETTLED_RUN)"
+
 # ----------------------------------------------------------------------------
 # Layout of the three signal stages
 # ----------------------------------------------------------------------------
@@ -96,6 +118,41 @@ layout-plots: layout
 	done
 
 # ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+MODEL_CORNERS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' signoff/emmlna.corners.toml)
+MODELDIR       = build/model/$(1)/spec/model/$(1)
+PULSES        ?= 1000
+
+# the model bench at every locked corner, one thread each; the header's
+# default set and the S21 plot are CORNER's
+model: deps layout
+	rm -rf build/model
+	@mkdir -p build/model
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(JOBS) -I @ sh -c \
+	  'signoff sim $(CONFIG) model --corner @ -j 1 --out build/model/@ > build/model/@.log 2>&1 || { cat build/model/@.log; exit 1; }'
+	@grep -h '^model ' $(MODEL_CORNERS:%=build/model/%.log)
+	tclsh tcl/model_params.tcl model/emmlna_params.svh $(CORNER) $(foreach corner,$(MODEL_CORNERS),$(call MODELDIR,$(corner)))
+	$(IVERILOG) -I $(call MODELDIR,$(CORNER)) -I model -o build/model/sweep.vvp model/emmlna.sv model/emmlna_tb.sv
+	vvp -n build/model/sweep.vvp +sweep > $(call MODELDIR,$(CORNER))/sweep.log
+	tclsh tcl/plot_model.tcl $(call MODELDIR,$(CORNER)) doc/plots/model_s21.png $(CORNER)
+
+# long records on the committed parameters at their default corner
+model-records: deps
+	@mkdir -p build/model
+	$(IVERILOG) -I model -o build/model/records.vvp model/emmlna.sv model/emmlna_records_tb.sv
+	vvp -n build/model/records.vvp +pulses=$(PULSES) > build/model/records.log
+	tclsh tcl/model_records.tcl build/model/records.log doc/model_records.csv "make model-records PULSES=$(PULSES)"
+
+# the model's monocycle on the parameters that the last signoff run fitted
+# at tt, against that run's pulse bench
+model-pulse: deps
+	@mkdir -p build/model
+	$(IVERILOG) -I build/signoff/emmlna/spec/model/tt -I model -o build/model/pulse.vvp model/emmlna.sv model/emmlna_tb.sv
+	vvp -n build/model/pulse.vvp +pulse > build/model/pulse.log
+	tclsh tcl/model_pulse.tcl build/model/pulse.log build/signoff/emmlna/spec/values.csv 0.5
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 unit:
@@ -111,7 +168,17 @@ signoff: deps layout
 	done; \
 	exit $$status
 
-test: unit signoff
+# A clean clone has no sign-off tables, so the whole sign-off runs first. A
+# failing run still leaves its tables, and the datasheet prints its verdict.
+build/signoff/emmlna/spec/values.csv:
+	-$(MAKE) signoff
+	@test -s $@ || { echo "make signoff left no $@" >&2; exit 1; }
+
+# doc/datasheet.md from the last sign-off tables, the committed text and plots
+datasheet: build/signoff/emmlna/spec/values.csv
+	tclsh tcl/datasheet.tcl
+
+test: unit signoff model-pulse
 
 clean:
 	rm -rf build

@@ -10,34 +10,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require emmlna::measure
-namespace import emmlna::measure::*
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# The top cell and core, without their .include lines: the cells come from
-# signoff's netlist.
-proc project_levels {root} {
-    set text ""
-    foreach name {emmlna_coil emmlna_core emmlna} {
-        foreach line [split [read_file [file join $root spice $name.spice]] \n] {
-            if {![regexp -nocase {^\s*\.include} $line]} {
-                append text $line \n
-            }
-        }
-    }
-    return $text
-}
+package require emmlna::bench
+namespace import emmlna::measure::* emmlna::bench::*
 
 # Opens the loop: RSH's COMP_OUT terminal moves to COMP_BRK, and the two
 # injection sources go in just before the end of emmlna_bias.
@@ -109,21 +83,7 @@ wrdata loop.dat loop_gain
 .end
 }]
 
-    # the kit's models need ngspice's HSPICE compatibility, as in every deck
-    write_file [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
-    set log [file join $dir ngspice.log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b loop.sp > $log 2>@1} message]
-    cd $here
-    if {$status} {
-        fail "ngspice failed ($message), see $log"
-    }
-    foreach line [split [read_file $log] \n] {
-        if {[regexp -nocase {error|singular|failed} $line]} {
-            fail "ngspice: $line (see $log)"
-        }
-    }
+    run_ngspice $dir loop.sp ngspice.log
 
     set table [read_table [file join $dir loop.dat]]
     require_vectors $table 2

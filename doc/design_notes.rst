@@ -8,7 +8,8 @@ emmlna design notes
 Each design failure met while building emmlna is kept here with its cause and
 its fix. Sections 2 to 6 cover the first cut, whose figures come from the
 schematic with estimated wire loads. Sections 7 to 9 cover closing the corners
-and drawing the three signal stages. Every figure names the run that made it
+and drawing the three signal stages, section 10 the planted faults and
+section 11 the real-number model. Every figure names the run that made it
 and its netlist: "schematic" for the SPICE netlists (since the stages were
 drawn, without estimated wire loads), "extracted" for the chain with the three
 drawn stages extracted, where only the bias block stays a schematic. Figures
@@ -344,3 +345,252 @@ Enlarging them at the same current density, which their tracking needs, costs
 limit. They were not enlarged in this release. Two fingers each would cut the
 spread by about a factor of 1.4 for 0.2 mA. The mismatch rows hold with wide
 margins over the 300 samples.
+
+10 Planted faults
+=================
+
+Three slips that a designer could make are kept as patches in tests/faults/
+and planted by the faults check of ``signoff run``, each in a copy of the
+project and its build. A patch to a drawn stage's SPICE file is never simulated
+once the stage is extracted (the design review, section 3, F9), so the two
+circuit faults sit in parts that stay schematics, the bias block and the coil
+values. The layout fault is planted in stage 1's Magic script, and its entry
+rebuilds the stage with ``make layout``. Both circuit faults are aimed at the
+S21 row of the sp bench, which takes about 15 s a corner.
+
+The faults, the item that each must fail, and what was measured with each are
+listed below. The sp figures come from ``signoff sim signoff/emmlna.toml sp``
+on a patched copy of the project (extracted stages, schematic bias) and are
+the same as those of the faults check's own runs. ``signoff run
+signoff/emmlna.toml --only faults`` and ``signoff run
+signoff/emmlna_stage1.toml --only faults`` both report every fault caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 44
+
+   * - Fault
+     - Patches
+     - Must fail
+     - Measured with the fault
+   * - bias_loop_inputs_swapped: the VB2 comparator's inputs swapped (MCA on
+       OUT2_REF, MCB on M4R_D)
+     - spice/emmlna_bias.spice
+     - spec:s21 (emmlna.toml)
+     - S21 1.17 dB at ff_hot, 2.62 dB at ss_cold, 3.11 dB at tt, 4.32 dB at
+       ff_cold (extracted). At tt, ss_hot and ff_hot VB2 falls and M4 carries
+       under 0.2 uA (diag bench, schematic). S21 at ss_hot stays at 15.56 dB,
+       because the sp bench's operating point there settles on the loop's
+       unstable balance point, which a DC analysis cannot tell from a stable
+       one.
+   * - lp2_digit_slipped: Lp2 typed as 30 nH in place of 3 nH
+     - spice/emmlna.spice
+     - spec:s21 (emmlna.toml)
+     - S21 2.29 dB at ff_hot and at most 8.42 dB at every corner (extracted),
+       with S11 and NF also out of their rows at four and two corners.
+   * - stage1_vbc_bypass_undrawn: stage 1's 2.5 pF VBC bypass bank left
+       undrawn
+     - layout/emmlna_stage1.tcl
+     - lvs (emmlna_stage1.toml)
+     - LVS: "cap_mim_m3_1: 3 in the layout, 4 in the schematic (parallel ones
+       as one); in the layout, port VBC lacks 1 cap_mim_m3_1 top plate; in the
+       layout, port VSS lacks 1 cap_mim_m3_1 bottom plate". Magic's DRC count
+       stays 0. The same bypass removed from the schematic raises NF at ff_hot
+       from 4.85 to 5.77 dB and at ss_hot from 4.34 to 5.23 dB (signoff sim
+       signoff/emmlna_stage1.toml sp --schematic on a scratch copy).
+
+The Lp2 fault moves the figures that the real-number model is fitted to, the
+gain at 4 GHz and the upper band edge. The sp bench gives them with and without
+the patch as follows (extracted stages, schematic bias).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - S21 band minimum, dB
+     - with the fault
+     - S21 at 4 GHz, dB
+     - with the fault
+     - Upper -3 dB edge, GHz
+     - with the fault
+   * - tt
+     - 18.25
+     - 6.87
+     - 18.75
+     - 12.95
+     - 7.03
+     - 4.47
+   * - ss_hot
+     - 15.54
+     - 4.35
+     - 16.09
+     - 10.37
+     - 7.16
+     - 4.47
+   * - ss_cold
+     - 19.85
+     - 8.42
+     - 20.13
+     - 14.63
+     - 6.71
+     - 4.46
+   * - ff_cold
+     - 17.22
+     - 5.92
+     - 17.93
+     - 11.88
+     - 7.59
+     - 4.48
+   * - ff_hot
+     - 13.91
+     - 2.29
+     - 14.60
+     - 8.23
+     - 7.07
+     - 4.48
+
+The model bench run on the same patched copy (``signoff sim signoff/emmlna.toml
+model`` at tt and ff_hot) shows the fault in the fitted model. At tt the fitted
+gain falls from 18.80 to 12.05 dB, the upper band edge from 6.14 to 2.77 GHz
+and its pole pair's quality factor rises from 1.52 to 3.39, because Lp2 at
+30 nH resonates with the buffer's input below the band. At ff_hot the gain
+falls from 14.55 to 7.35 dB and the edge to 2.74 GHz. The model still follows
+the faulted transistors at 4 GHz (s21_error_db -0.90 dB at tt and -0.89 dB at
+ff_hot), with a misfit of 1.08 and 1.14 dB rms against 0.30 and 0.42 dB
+without the fault, so the model_s21 row alone would not catch this slip. The
+s21 row does.
+
+11 Real-number model
+====================
+
+11.1 Equations and filter orders
+--------------------------------
+
+``model/emmlna.sv`` takes the incident wave at RFIN and gives the voltage
+across the 50 ohm next-stage load. Its transfer function is
+
+   H(s) = G HP(s) LP2(s) LP1(s)
+
+with a second-order Butterworth high-pass HP at F_LOW_HZ, a pole pair LP2 at
+F_HIGH_HZ with quality factor Q_HIGH, and one real pole LP1 at F_HIGH_HZ. G
+sets the magnitude at 4 GHz to GAIN_DB. Input-referred white Gaussian noise
+of density (F - 1) k T0 R0 is added at the input, and a tanh limiter at the
+output compresses by 1 dB at the incident amplitude of P1DB_DBM. Each section
+is a bilinear transform prewarped at its own corner, stepped every 1 ps.
+
+The orders follow the transistors' S21 over the model bench's sweep (10 MHz
+to 20 GHz, and a scratch sweep from 1 MHz to 40 GHz at the five corners).
+Below the lower edge S21 falls at about 40 dB a decade, so the lower edge is
+second order. Below about 5 MHz, some 50 dB under the passband, a third pole
+steepens the fall, where no receiver works. Through the band S21 rises by 1.5 to 2 dB towards 5 GHz,
+because Lp1 and Lp2 peak the stage loads, and above 8 GHz it falls at about
+90 dB a decade. A Butterworth low-pass cannot make the rise, which is why the
+upper edge is a pole pair with a fitted Q. One real pole beside the pair brings
+the roll-off above the band close enough for the monocycle, whose spectrum
+reaches 10 GHz. An exploratory fit of the same sweep at the five corners
+(a scratch script, not kept) gave these misfits over the fit band: pole pair
+alone 0.40 to 0.79 dB rms, pair and one real pole 0.23 to 0.67 dB, pair and two
+real poles 0.26 to 0.73 dB, and Butterworth low-passes without the pair 0.53
+to 1.08 dB with up to 1.4 dB of error at 4 GHz.
+
+11.2 Fit
+--------
+
+The fit (``tcl/emmlna_model.tcl``) takes the points around 4 GHz, without a
+gap, that lie within 10 dB of S21 at 4 GHz, and minimises the mean square
+error in dB by Nelder and Mead from the 3 dB points, restarted four times
+from its own result. The noise figure is the transistors' at 4 GHz from the
+same bench's .noise run, and P1DB_DBM is the 1 dB point of the p1db bench's
+deck run inside the model bench. The model's noise is white, so it gives the
+noise figure at 4 GHz everywhere and reads low at 5 GHz, where the
+transistors' is highest (3.44 dB against 3.16 dB at tt). The limiter is
+symmetric, while the transistors clip first on the negative half-cycle at the
+sink's ceiling, so the model holds no even-order distortion. A tanh limiter's
+IIP3 lies 8.96 dB above its 1 dB point.
+
+11.3 Accuracy
+-------------
+
+The model bench fits and runs the model at every locked corner in ``signoff
+run signoff/emmlna.toml``. Its figures from that run are listed below
+(transistors with the three stages extracted and the bias block from its
+schematic, model in Icarus).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 13 13 13 13
+
+   * - Corner
+     - S21 at 4 GHz, transistors
+     - Model less transistors
+     - Fit misfit, rms
+     - NF, transistors
+     - NF, model
+     - P1dB, transistors
+     - P1dB, model
+   * - tt
+     - 18.75 dB
+     - 0.05 dB
+     - 0.30 dB
+     - 3.16 dB
+     - 3.17 dB
+     - -21.27 dBm
+     - -21.22 dBm
+   * - ss_hot
+     - 16.09 dB
+     - 0.36 dB
+     - 0.67 dB
+     - 4.25 dB
+     - 4.27 dB
+     - -19.48 dBm
+     - -19.46 dBm
+   * - ss_cold
+     - 20.13 dB
+     - 0.15 dB
+     - 0.23 dB
+     - 2.74 dB
+     - 2.76 dB
+     - -23.19 dBm
+     - -23.09 dBm
+   * - ff_cold
+     - 17.93 dB
+     - -0.09 dB
+     - 0.37 dB
+     - 2.93 dB
+     - 2.94 dB
+     - -20.05 dBm
+     - -20.00 dBm
+   * - ff_hot
+     - 14.60 dB
+     - -0.05 dB
+     - 0.42 dB
+     - 4.67 dB
+     - 4.68 dB
+     - -18.81 dBm
+     - -18.79 dBm
+
+The model's monocycle peak against its own S21 at 4 GHz is -0.49 dB at tt,
+where the pulse bench gives -0.23 dB on the transistors (``make test``, limit
+0.5 dB apart). At ss_cold the two are -1.01 and -0.54 dB. The model's peak
+falls further under its S21 prediction than the transistors' at every corner
+but ff_cold, where both lie above it (0.26 and 0.24 dB).
+
+11.4 Failures on the way
+------------------------
+
+- The model bench's deck first ran its noise analysis after two sp analyses,
+  and ``setplot noise1`` found no such plot, because each sp analysis takes a
+  noise plot name of its own. The noise analysis now runs first.
+- Icarus looks for an included file in the working folder and the -I folders,
+  never beside the including file, so every compile names the folder of the
+  parameter header it means, ahead of model/ for the testbenches' shared
+  include. Icarus also refuses an inout argument on a function, so the
+  testbenches' Gaussian draw is a task.
+- The model's own noise figure first came out 0.05 to 0.07 dB under the
+  transistors' at every corner with 400,000 samples of one seed. A run with
+  2,000,000 samples at tt came within 0.003 dB, so the gap was the estimate's
+  spread; the bench now takes 1,000,000 samples.
+- With the fit window taken under S21's peak, the Lp2 fault's resonance left
+  no point above 4 GHz in the window and the bench stopped. The window is now
+  taken under S21 at 4 GHz, which holds the band centre in every case.

@@ -202,10 +202,13 @@ three drawn stages extracted.
        samples (extracted); design notes 9.
    * - F4
      - P1dB taken from bursts; a settled tone could compress elsewhere.
-     - None: a settled sweep measured within 0.03 dB of the bursts at tt and
-       ss_cold. The datasheet's settled sweep comes with the datasheet.
-     - p1db row. Run: -23.2 dBm at ss_cold (extracted). Settled sweep plot not
-       built yet (datasheet).
+     - None to the bench. The settled sweep (200 ns a level) on the
+       extracted chain compresses about 0.7 dB later than the bursts, not
+       within 0.03 dB as first measured, so the bursts are the pessimistic
+       figure and the row stands on them.
+     - p1db row. Run: -23.2 dBm at ss_cold (extracted). ``make
+       p1db-settled``: settled -20.56 and -22.52 dBm against bursts -21.27 and
+       -23.19 dBm at tt and ss_cold (extracted), plotted in the datasheet.
    * - F5
      - Device probes in the benches become ngspice errors once a stage is
        extracted, which voids every row of those benches.
@@ -237,8 +240,13 @@ three drawn stages extracted.
        simulated once the stage is extracted.
      - Circuit faults go into the bias block or the coils; a drawn stage's
        fault into its layout script.
-     - Faults check. Not built yet (listed in signoff/pending).
+     - Faults check of ``signoff run signoff/emmlna.toml`` (the VB2
+       comparator's inputs swapped in the bias block, Lp2 typed as 30 nH, both
+       caught by the s21 row) and of ``signoff run signoff/emmlna_stage1.toml``
+       (stage 1's VBC bypass left undrawn, caught by LVS). Design notes 10.
    * - F10
      - A model with committed parameters contradicts the specification.
-     - The model bench fits at each corner from its own transistor runs.
-     - model_s21 row. Not built yet (listed in signoff/pending).
+     - The model bench fits at each corner from its own transistor runs;
+       ``make model`` writes the same fit as a generated header for users.
+     - model_s21 row of ``signoff run signoff/emmlna.toml``, every corner.
+       Design notes 11.

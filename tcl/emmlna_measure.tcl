@@ -813,6 +813,38 @@ proc emmlna::measure::p1db_input {input_dbm gain_db {compression_db 1.0}} {
           [format %.4g [lindex $gain_db 0]] dB (last level [lindex $input_dbm end] dBm)"
 }
 
+# Gain against available input power from the level files p1db_NN.dat in
+# dir, each holding time, source and output, numbered without gaps from 00
+proc emmlna::measure::p1db_levels {dir f0 window r0} {
+    set files [lsort -dictionary [lsearch -all -inline -regexp \
+        [glob -nocomplain -directory $dir -tails p1db_*.dat] {^p1db_[0-9]+\.dat$}]]
+    if {[llength $files] == 0} {
+        fail "$dir: no p1db_NN.dat files"
+    }
+    set index 0
+    foreach file $files {
+        set expected [format p1db_%02d.dat $index]
+        if {$file ne $expected} {
+            fail "$dir: level files run [join $files {, }], $expected is missing"
+        }
+        incr index
+    }
+
+    set input_dbm {}
+    set gain_db {}
+    foreach file $files {
+        set level [read_table [file join $dir $file]]
+        require_vectors $level 3
+        set times [vector_at $level 0]
+        set vs [cabs [dft_phasor $times [vector_at $level 1] $f0 $window]]
+        set out [cabs [dft_phasor $times [vector_at $level 2] $f0 $window]]
+        set pin [available_dbm $vs $r0]
+        lappend input_dbm $pin
+        lappend gain_db [expr {[delivered_dbm $out $r0] - $pin}]
+    }
+    return [list $input_dbm $gain_db]
+}
+
 # Largest absolute excursion from the first sample, so a pulse and its
 # mirror give the same peak
 proc emmlna::measure::peak_excursion {samples} {

@@ -563,4 +563,83 @@ test post-no-run-folder {a post step fails without SIGNOFF_DIR} -body {
     list $code $output [string match {*SIGNOFF_DIR is not set} $diagnostics]
 } -result {1 {} 1}
 
+# ----------------------------------------------------------------------------
+# p1db_settled bench
+# ----------------------------------------------------------------------------
+
+# One settled level: 4 GHz at 12.5 ps over 5 ns, with the output gain in dB
+# up to 2.5 ns and after it, and 0.8 V of output DC
+proc write_settled {path level early_db late_db} {
+    set step 12.5e-12
+    set vs [expr {sqrt(400.0 * 1e-3 * pow(10, $level / 10.0))}]
+    set rows {}
+    for {set sample 0} {$sample <= 400} {incr sample} {
+        set time [expr {$sample * $step}]
+        set gain_db [expr {$time < 2.5e-9 + $step / 2 ? $early_db : $late_db}]
+        set source [sine $vs 4e9 $time]
+        set out [expr {pow(10, $gain_db / 20.0) * $vs / 2 * sin(2 * $::pi * 4e9 * $time + 0.7)}]
+        lappend rows [list $time $source [expr {0.8 + $out}]]
+    }
+    write_table $path {time v(vs) v(rfout)} $rows
+}
+
+test post-p1db-settled-values {settled figures of a known sweep} -body {
+    set dir [run_dir settled_values]
+    write_settled [file join $dir p1db_00.dat] -30 20 20
+    write_settled [file join $dir p1db_01.dat] -25 19.5 19.5
+    write_settled [file join $dir p1db_02.dat] -20 19 18.5
+    write_settled [file join $dir p1db_03.dat] -15 17 17
+    set figures [figures post_p1db_settled.tcl $dir -window 2.5e-9]
+    list [dict keys $figures] \
+        [near [dict get $figures p1db_in_dbm] -22.5 1e-3] \
+        [near [dict get $figures gain_small_db] 20 1e-3] \
+        [near [dict get $figures settle_drift_db] 0.5 1e-3]
+} -result {{p1db_in_dbm gain_small_db settle_drift_db} ok ok ok}
+
+test post-p1db-settled-limiter {settled P1dB of a hard limiter} -body {
+    set dir [run_dir settled_limiter]
+    write_levels $dir $p1db_levels 10.0 0.2
+    set figures [figures post_p1db_settled.tcl $dir -window 1.25e-9]
+    list [near [dict get $figures p1db_in_dbm] [limiter_p1db_dbm 10.0 0.2] 0.05] \
+        [near [dict get $figures settle_drift_db] 0 1e-6]
+} -result {ok ok}
+
+# Gain moves by 0.1 dB at one level and by -0.3 dB at another, in both
+# orders, so the drift is the largest change in magnitude.
+test post-p1db-settled-drift {settle drift is the largest change of a level} -body {
+    set results {}
+    foreach order {{0.1 -0.3} {-0.3 0.1}} {
+        set dir [run_dir settled_drift]
+        write_settled [file join $dir p1db_00.dat] -30 20 20
+        write_settled [file join $dir p1db_01.dat] -25 19.5 [expr {19.5 + [lindex $order 0]}]
+        write_settled [file join $dir p1db_02.dat] -20 19 [expr {19 + [lindex $order 1]}]
+        write_settled [file join $dir p1db_03.dat] -15 17 17
+        set figures [figures post_p1db_settled.tcl $dir -window 2.5e-9]
+        lappend results [near [dict get $figures settle_drift_db] 0.3 1e-4]
+    }
+    set results
+} -result {ok ok}
+
+test post-p1db-settled-window {the default 50 ns window needs two 50 ns windows} -body {
+    set dir [run_dir settled_window]
+    write_levels $dir {-40 -30 -20 -10} 10.0 0.2
+    lassign [post post_p1db_settled.tcl $dir] code output diagnostics
+    list $code $output [string match {*shorter than the 50e-9 s window*} $diagnostics]
+} -result {1 {} 1}
+
+test post-p1db-settled-missing {post_p1db_settled fails without level files} -body {
+    lassign [post post_p1db_settled.tcl [run_dir settled_missing]] code output diagnostics
+    list $code $output [string match {*no p1db_NN.dat files} $diagnostics]
+} -result {1 {} 1}
+
+test post-p1db-settled-garbled {post_p1db_settled fails on a short row} -body {
+    set dir [run_dir settled_garbled]
+    write_levels $dir {-40 -30 -20 -10} 10.0 0.2
+    set channel [open [file join $dir p1db_02.dat] a]
+    puts $channel " 2.503125e-09 0.1"
+    close $channel
+    lassign [post post_p1db_settled.tcl $dir -window 1e-9] code output diagnostics
+    list $code $output [string match {*p1db_02.dat:803: 2 fields, header has 3} $diagnostics]
+} -result {1 {} 1}
+
 cleanupTests

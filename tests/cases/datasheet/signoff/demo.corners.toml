@@ -1,0 +1,23 @@
+# demo.corners.toml: made-up corners for the datasheet tests
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27
+
+[[corner]]
+name    = "ss_hot"
+process = "ss"
+vdd     = 1.62
+temp    = 85
+res     = "low"
+cap     = "low"
+
+[[corner]]
+name    = "ff_cold"
+process = "ff"
+vdd     = 1.98
+temp    = 0
+res     = "low"
+cap     = "low"

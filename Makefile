@@ -132,7 +132,7 @@ model: deps layout
 	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(JOBS) -I @ sh -c \
 	  'signoff sim $(CONFIG) model --corner @ -j 1 --out build/model/@ > build/model/@.log 2>&1 || { cat build/model/@.log; exit 1; }'
 	@grep -h '^model ' $(MODEL_CORNERS:%=build/model/%.log)
-	tclsh tcl/model_params.tcl model/emmlna_params.svh $(CORNER) $(foreach corner,$(MODEL_CORNERS),$(call MODELDIR,$(corner)))
+	tclsh tcl/model_files.tcl params model/emmlna_params.svh $(CORNER) $(foreach corner,$(MODEL_CORNERS),$(call MODELDIR,$(corner)))
 	$(IVERILOG) -I $(call MODELDIR,$(CORNER)) -I model -o build/model/sweep.vvp model/emmlna.sv model/emmlna_tb.sv
 	vvp -n build/model/sweep.vvp +sweep > $(call MODELDIR,$(CORNER))/sweep.log
 	tclsh tcl/plot_model.tcl $(call MODELDIR,$(CORNER)) doc/plots/model_s21.png $(CORNER)
@@ -142,7 +142,7 @@ model-records: deps
 	@mkdir -p build/model
 	$(IVERILOG) -I model -o build/model/records.vvp model/emmlna.sv model/emmlna_records_tb.sv
 	vvp -n build/model/records.vvp +pulses=$(PULSES) > build/model/records.log
-	tclsh tcl/model_records.tcl build/model/records.log doc/model_records.csv "make model-records PULSES=$(PULSES)"
+	tclsh tcl/model_files.tcl records build/model/records.log doc/model_records.csv "make model-records PULSES=$(PULSES)"
 
 # the model's monocycle on the parameters that the last signoff run fitted
 # at tt, against that run's pulse bench
@@ -150,7 +150,7 @@ model-pulse: deps
 	@mkdir -p build/model
 	$(IVERILOG) -I build/signoff/emmlna/spec/model/tt -I model -o build/model/pulse.vvp model/emmlna.sv model/emmlna_tb.sv
 	vvp -n build/model/pulse.vvp +pulse > build/model/pulse.log
-	tclsh tcl/model_pulse.tcl build/model/pulse.log build/signoff/emmlna/spec/values.csv 0.5
+	tclsh tcl/model_files.tcl pulse build/model/pulse.log build/signoff/emmlna/spec/values.csv 0.5
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -62,6 +62,17 @@ The diag bench first added it to M3's source-drain voltage, so M3's margin
 read 0.87 V at tt where VDD less OUT2 is only 0.65 V. The bench now subtracts
 it: M3 keeps 0.44 V over saturation at tt and ff_cold (diag bench, schematic).
 
+2.5 The settled P1dB deck
+-------------------------
+
+Three ngspice traps were met while writing the settled sweep's deck
+(bench/p1db_settled.spice). ``compose`` with ``values -34 -30`` summed the
+numbers into one value, a ``>`` inside ``let`` was taken as a redirection, and
+``vector(1)`` gives a scalar, so a one-level timing deck first ran at the wrong
+level. The levels are now set element by element, as the burst bench does, and
+the times taken with the wrong level were discarded. Slicing one level out of
+the whole transient works only after a new plot is built with ``setscale``.
+
 3 Stage 1
 =========
 
@@ -575,6 +586,12 @@ where the pulse bench gives -0.23 dB on the transistors (``make test``, limit
 0.5 dB apart). At ss_cold the two are -1.01 and -0.54 dB. The model's peak
 falls further under its S21 prediction than the transistors' at every corner
 but ff_cold, where both lie above it (0.26 and 0.24 dB).
+
+The model holds no pure delay. Its monocycle leads the transistors' by 55 ps
+at tt, from the cross-correlation of the model testbench's output with the
+pulse bench's (a scratch comparison of the two waveforms of this state; the
+shapes agree lobe for lobe). A receiver model that needs absolute timing must
+add this delay.
 
 11.4 Failures on the way
 ------------------------

@@ -59,7 +59,7 @@ The table lists every finding with the run that covers it.
      - p1db row at every corner and at the crossings; the diag bench prints
        OUT2's margin over M4's saturation voltage. Run: P1dB -23.2 dBm at
        ss_cold (extracted), OUT2 margin 0.69 V at ss_cold (schematic); the
-       crossings are in doc/crossings.rst.
+       crossings are in the Crossing corners table.
    * - R4
      - A VB2 replica of the wrong device type (or with the wrong drain voltage)
        puts stage 2's current far from 1.5 mA and supply power over the limit.
@@ -130,7 +130,7 @@ The table lists every finding with the run that covers it.
      - minor
      - Worst-corner S21 budget kept at 12 dB.
      - ``make crossings``, outside CI. Run: S21 at least 14.6 dB over the
-       crossings (extracted, doc/crossings.rst).
+       crossings (extracted, Crossing corners table).
    * - m8
      - The follower alone gave 19 to 32 ohm of output resistance, so S22 was
        -7 to -13 dB.
@@ -227,7 +227,7 @@ three drawn stages extracted.
        resistors.
      - ss_hot moved to low resistors in the lock; crossings run on the
        extracted chain.
-     - nf row at ss_hot; doc/crossings.rst. Run: 4.54 dB at ss_hot
+     - nf row at ss_hot; the Crossing corners table. Run: 4.54 dB at ss_hot
        (extracted).
    * - F8
      - M1 and M1c as one array in shared diffusion cannot match LVS.

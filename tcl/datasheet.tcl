@@ -64,181 +64,39 @@ proc datasheet::number {value} {
 }
 
 # ----------------------------------------------------------------------------
-# TOML, the subset that the sign-off configurations use
+# TOML
 # ----------------------------------------------------------------------------
-# Strings, numbers, booleans, arrays (over several lines too) and inline
-# tables under [table] and [[array]] headers. Anything else fails, so a key
-# is never silently dropped.
 
+# Python's own TOML reader (tomllib, Python 3.11 on) reads the file and hands
+# it over as JSON, split into top-level keys, [tables] and [[arrays]].
 namespace eval datasheet::toml {
-    variable text ""
-    variable position 0
-    variable path ""
+    variable script {
+import json, sys, tomllib
+with open(sys.argv[1], "rb") as file:
+    data = tomllib.load(file)
+split = {"keys": {}, "tables": {}, "arrays": {}}
+for name, value in data.items():
+    if isinstance(value, dict):
+        split["tables"][name] = value
+    elif isinstance(value, list) and value and all(isinstance(item, dict) for item in value):
+        split["arrays"][name] = value
+    else:
+        split["keys"][name] = value
+json.dump(split, sys.stdout)
+}
 }
 
-proc datasheet::toml::fail {message} {
-    variable text
-    variable position
-    variable path
-    set line [expr {[regexp -all \n [string range $text 0 $position-1]] + 1}]
-    datasheet::fail "$path:$line: $message"
-}
-
-proc datasheet::toml::peek {{count 1}} {
-    variable text
-    variable position
-    return [string range $text $position [expr {$position + $count - 1}]]
-}
-
-proc datasheet::toml::at_end {} {
-    variable text
-    variable position
-    return [expr {$position >= [string length $text]}]
-}
-
-# Spaces and tabs; with lines set, also line ends and comments
-proc datasheet::toml::skip {{lines 0}} {
-    variable text
-    variable position
-    while {![at_end]} {
-        set char [peek]
-        if {$char eq " " || $char eq "\t" || $char eq "\r"} {
-            incr position
-        } elseif {$lines && $char eq "\n"} {
-            incr position
-        } elseif {$lines && $char eq "#"} {
-            set end [string first \n $text $position]
-            set position [expr {$end < 0 ? [string length $text] : $end}]
-        } else {
-            break
-        }
+# {keys DICT tables {NAME DICT} arrays {NAME {DICT ...}}}
+proc datasheet::toml::read {file} {
+    variable script
+    if {![file isfile $file]} {
+        datasheet::fail "$file: no such file"
     }
-}
-
-proc datasheet::toml::end_of_line {} {
-    variable text
-    variable position
-    skip
-    if {[peek] eq "#"} {
-        set end [string first \n $text $position]
-        set position [expr {$end < 0 ? [string length $text] : $end}]
+    if {[catch {exec python3 -c $script $file 2>@1} output]} {
+        set lines [lsearch -all -inline -not [split [string trim $output] \n] "child process exited abnormally"]
+        datasheet::fail "$file: [lindex $lines end]"
     }
-    if {![at_end] && [peek] ne "\n"} {
-        fail "unexpected '[peek]' after a value"
-    }
-}
-
-proc datasheet::toml::key {} {
-    variable text
-    variable position
-    if {[peek] eq "\""} {
-        return [string_value]
-    }
-    if {![regexp -start $position -indices {\A[A-Za-z0-9_-]+} $text range]} {
-        fail "a key was expected"
-    }
-    set position [expr {[lindex $range 1] + 1}]
-    return [string range $text {*}$range]
-}
-
-proc datasheet::toml::string_value {} {
-    variable text
-    variable position
-    set quote [peek]
-    incr position
-    set value ""
-    while {1} {
-        if {[at_end] || [peek] eq "\n"} {
-            fail "string is not closed on its line"
-        }
-        set char [peek]
-        incr position
-        if {$char eq $quote} {
-            return $value
-        }
-        if {$char eq "\\" && $quote eq "\""} {
-            set escape [peek]
-            incr position
-            switch -- $escape {
-                \"  { append value \" }
-                \\  { append value \\ }
-                n   { append value \n }
-                t   { append value \t }
-                default { fail "escape \\$escape is not read here" }
-            }
-        } else {
-            append value $char
-        }
-    }
-}
-
-proc datasheet::toml::value {} {
-    variable text
-    variable position
-    set char [peek]
-    if {$char eq "\"" || $char eq "'"} {
-        return [string_value]
-    }
-    if {$char eq "\["} {
-        incr position
-        set items {}
-        while {1} {
-            skip 1
-            if {[peek] eq "\]"} {
-                incr position
-                return $items
-            }
-            lappend items [value]
-            skip 1
-            if {[peek] eq ","} {
-                incr position
-            } elseif {[peek] ne "\]"} {
-                fail "array items must be separated by commas"
-            }
-        }
-    }
-    if {$char eq "\{"} {
-        incr position
-        set table [dict create]
-        skip
-        if {[peek] eq "\}"} {
-            incr position
-            return $table
-        }
-        while {1} {
-            skip
-            set name [key]
-            skip
-            if {[peek] ne "="} {
-                fail "'=' was expected after $name"
-            }
-            incr position
-            skip
-            dict set table $name [value]
-            skip
-            if {[peek] eq ","} {
-                incr position
-            } elseif {[peek] eq "\}"} {
-                incr position
-                return $table
-            } else {
-                fail "inline table is not closed"
-            }
-        }
-    }
-    if {[regexp -start $position -indices {\A(true|false)\M} $text range]} {
-        set position [expr {[lindex $range 1] + 1}]
-        return [string range $text {*}$range]
-    }
-    if {[regexp -start $position -indices {\A[-+]?[0-9][0-9_]*(\.[0-9_]+)?([eE][-+]?[0-9]+)?} $text range]} {
-        set position [expr {[lindex $range 1] + 1}]
-        set number [string map {_ ""} [string range $text {*}$range]]
-        if {![emmlna::measure::is_number $number]} {
-            fail "'$number' is not a number"
-        }
-        return $number
-    }
-    fail "unread value starting '[string range $text $position $position+10]'"
+    return [json::json2dict $output]
 }
 
 proc datasheet::toml::append_entry {result array entry} {
@@ -247,96 +105,6 @@ proc datasheet::toml::append_entry {result array entry} {
         set entries [dict get $result arrays $array]
     }
     dict set result arrays $array [linsert $entries end $entry]
-    return $result
-}
-
-# {keys DICT tables {NAME DICT} arrays {NAME {DICT ...}}}
-proc datasheet::toml::read {file} {
-    variable text
-    variable position
-    variable path
-    set text [datasheet::read_text $file]
-    set position 0
-    set path $file
-
-    set result [dict create keys {} tables {} arrays {}]
-    set target keys
-    set entry ""
-    set array ""
-    while {1} {
-        skip 1
-        if {[at_end]} {
-            break
-        }
-        if {[peek 2] eq "\[\["} {
-            if {$array ne ""} {
-                set result [append_entry $result $array $entry]
-            }
-            set end [string first "\]\]" $text $position]
-            set newline [string first \n $text $position]
-            if {$end < 0 || ($newline >= 0 && $newline < $end)} {
-                fail "array header is not closed"
-            }
-            set array [string trim [string range $text $position+2 $end-1]]
-            set position [expr {$end + 2}]
-            set entry [dict create]
-            set target entry
-            end_of_line
-            continue
-        }
-        if {[peek] eq "\["} {
-            if {$array ne ""} {
-                set result [append_entry $result $array $entry]
-                set array ""
-            }
-            set end [string first "\]" $text $position]
-            set table [string trim [string range $text $position+1 $end-1]]
-            if {$end < 0 || [string match *\n* $table]} {
-                fail "table header is not closed"
-            }
-            if {[dict exists $result tables $table]} {
-                fail "table \[$table\] appears twice"
-            }
-            dict set result tables $table [dict create]
-            set position [expr {$end + 1}]
-            set target table
-            end_of_line
-            continue
-        }
-
-        set name [key]
-        skip
-        if {[peek] ne "="} {
-            fail "'=' was expected after $name"
-        }
-        incr position
-        skip
-        set item [value]
-        end_of_line
-        switch -- $target {
-            keys {
-                if {[dict exists $result keys $name]} {
-                    fail "key $name appears twice"
-                }
-                dict set result keys $name $item
-            }
-            table {
-                if {[dict exists $result tables $table $name]} {
-                    fail "key $name appears twice in \[$table\]"
-                }
-                dict set result tables $table $name $item
-            }
-            entry {
-                if {[dict exists $entry $name]} {
-                    fail "key $name appears twice in one \[\[$array\]\]"
-                }
-                dict set entry $name $item
-            }
-        }
-    }
-    if {$array ne ""} {
-        set result [append_entry $result $array $entry]
-    }
     return $result
 }
 

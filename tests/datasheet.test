@@ -220,15 +220,14 @@ test toml-read {arrays over lines, inline tables, escapes and comments} -body {
     list [dict get $result keys] [dict get $result tables] [dict get $result arrays]
 } -result {{name {a "b"}} {spice {options reltol=1e-4}} {spec {{at {temp {0 85} vdd 1.8} corners {tt ss_hot} stretch true}}}}
 
-test toml-garbled {an unread value fails with its line} -body {
+test toml-garbled {an unread value fails with the reader's message} -body {
     set path [write_text [file join $scratch garbled.toml] "kind = \"models\"\nsamples = ten\n"]
     failure {datasheet::toml::read $path}
-} -match glob -result {*garbled.toml:2: unread value starting 'ten*}
+} -match glob -result {*garbled.toml: *line 2*}
 
-test toml-dotted {a dotted key is not read} -body {
-    set path [write_text [file join $scratch dotted.toml] "models.no_liberty = \"x\"\n"]
-    failure {datasheet::toml::read $path}
-} -match glob -result {*dotted.toml:1: '=' was expected after models}
+test toml-absent {a missing file fails} -body {
+    failure {datasheet::toml::read [file join $scratch none.toml]}
+} -match glob -result {*none.toml: no such file}
 
 test config-override {an included key set again fails} -body {
     file mkdir [file join $scratch config signoff]

@@ -261,7 +261,8 @@ The model is compared with the transistors at 4 GHz on S21, which the locked row
 
 The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.49 dB under its own
 S21 prediction at tt, against 0.23 dB for the transistors in the pulse bench; `make test` holds the two
-within 0.5 dB on every run, with the parameters that the sign-off fits at tt.
+within 0.5 dB on every run, with the parameters that the sign-off fits at tt. The model holds no pure delay,
+and its monocycle leads the transistors' by 55 ps at tt (emmlna design notes, section 11.3).
 
 Records too long for CI run on the model, with the parameters that `make model` commits at its default
 corner (tt). The pulse train is 1000 monocycles of the pulse bench (10 mV peak incident wave), one every

@@ -357,7 +357,8 @@ The model is compared with the transistors at 4 GHz on S21, which the locked row
 
 The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.49 dB under its own
 S21 prediction at tt, against 0.23 dB for the transistors in the pulse bench; `make test` holds the two
-within 0.5 dB on every run, with the parameters that the sign-off fits at tt.
+within 0.5 dB on every run, with the parameters that the sign-off fits at tt. The model holds no pure delay,
+and its monocycle leads the transistors' by 55 ps at tt (emmlna design notes, section 11.3).
 
 Records too long for CI run on the model, with the parameters that `make model` commits at its default
 corner (tt). The pulse train is 1000 monocycles of the pulse bench (10 mV peak incident wave), one every
@@ -420,6 +421,7 @@ pending list, and only SIGNOFF PASS is signed off.
 Every item of the pending list is listed below with its reason. The figure is the worst one of the run for a
 row of the sign-off, and an item judged outside the sign-off gives its figure in the reason.
 
-| Item         | Reason                                                                                                                                                                                                                                                                    | Figure |
-|--------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------|
-| crossing_s11 | S11 misses at one crossing outside the locked corners: -6.92 dB (at most -7) at ff, 1.62 V, 85 C, resistors and capacitors high, on the three extracted stages (make crossings); three recorded attempts in doc/design_notes.rst section 7 traded it against NF at ff_hot | none   |
+| Item         | Reason                                                                                                                                                                                                                                                                     | Figure |
+|--------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------|
+| crossing_s11 | S11 misses at one crossing outside the locked corners: -6.92 dB (at most -7) at ff, 1.62 V, 85 C, resistors and capacitors high, on the three extracted stages (make crossings); three recorded attempts (emmlna design notes, section 7.5) traded it against NF at ff_hot | none   |
+| s11_stretch  | stretch row, gates nothing: S11 -7.65 dB at ff_hot against the stretch bar of -10 dB (signoff run signoff/emmlna.toml, three stages extracted); not pursued in this release                                                                                                | none   |

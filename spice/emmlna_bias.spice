@@ -14,9 +14,9 @@
 * VB1 is taken from the IREF pin itself, so M1 copies IREF with no mirror in
 * between. The pin sits at M1's Vgs, well under the 1.1 V that the source needs.
 
-* M1R: one M1 finger, so M1 carries IREF times its finger count
-XM1R     REF_D    IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
-+        ad=1.45 as=1.45 pd=10.58 ps=10.58
+* M1R: two M1 fingers of 2.5 um, so M1 carries IREF times half its finger count
+XM1R     REF_D    IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
++        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * M1CR W 3.2: M1c's current density, so REF_D sits at M1's drain
 XM1CR    IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1
@@ -29,9 +29,9 @@ XM1CR    IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf
 * its gate the block has a second state with every branch off, and the
 * start-up that it then needs slowed settling past 1 us at ss_cold.
 
-* MMN: one M1 finger beside M1R
-XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
-+        ad=1.45 as=1.45 pd=10.58 ps=10.58
+* MMN: a copy of M1R beside it
+XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
++        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * MMC W 30 lvt: MMN's drain sits 0.05 to 0.1 V below REF_D, so the master
 * carries about 90 uA; the PMOS ratios below are set for that current
@@ -98,9 +98,9 @@ XRNC     VBNC_S   VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=10
 * 1 mA per volt of drain voltage at 1.5 mA. The level shift (RLSR, MLSR) must
 * stay identical to Rls and Mls in stage 2.
 
-* M3R: one M3 finger
-XM3R     OUT2_REF G3_REF   VDD      VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
-+        ad=1.45 as=1.45 pd=10.58 ps=10.58
+* M3R: two M3 fingers of 2.5 um
+XM3R     OUT2_REF G3_REF   VDD      VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2
++        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * RLSR: same as Rls
 XRLSR    OUT2_REF G3_REF   VSS      sky130_fd_pr__res_high_po w=0.35 l=19
@@ -122,9 +122,9 @@ XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf
 XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22
 +        ad=25.52 as=27.84 pd=182.38 ps=198.96
 
-* M4R: one M4 finger, lvt W 5
-XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
-+        ad=1.45 as=1.45 pd=10.58 ps=10.58
+* M4R: two M4 fingers of 2.5 um, lvt
+XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
++        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * ----------------------------------------------------------------------------
 * VB2 comparator

@@ -13,7 +13,7 @@ IVERILOG := iverilog -g2012
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all deps sim p1db pulse tone startup loop diag layout pex layout-plots crossings mismatch \
-        plots-corners p1db-settled \
+        plots-corners p1db-settled blocker \
         model model-records model-pulse test unit signoff datasheet clean
 
 all: test
@@ -69,10 +69,18 @@ crossings: deps layout
 	-xargs -P $(JOBS) -d '\n' -n 1 sh -c < build/crossings/jobs.txt
 	tclsh tcl/crossings.tcl table build/crossings doc/crossings.rst
 
-# 300 fixed-seed mismatch samples of the sp bench at tt
+# 300 fixed-seed mismatch samples of the sp bench at CORNER, another draw
+# with SEED
 mismatch: deps layout
-	signoff sim $(CONFIG) sp --corner tt --samples 300 > build/mismatch_sp.log 2>&1
-	tail -n 20 build/mismatch_sp.log
+	@# a sample that misses a row exits 1, and the log still records it
+	-signoff sim $(CONFIG) sp --corner $(CORNER) --samples 300 $(if $(SEED),--seed $(SEED)) \
+	  --out build/mismatch_$(CORNER) \
+	  > build/mismatch_$(CORNER).log 2>&1
+	tail -n 20 build/mismatch_$(CORNER).log
+
+# 4 GHz tone gain with and without a -20 dBm interferer at 2.4 GHz
+blocker: deps layout
+	signoff sim $(SWEEPS) blocker tone --corner tt,ss_cold --out build/blocker
 
 # S11, S21, S22 and NF of one run's sp folders at the five corners
 SP_RUN      ?= build/signoff/emmlna/spec/sp

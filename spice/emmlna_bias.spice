@@ -9,12 +9,12 @@
 .subckt emmlna_bias IREF VB1 VBC VB2 VBN VBNC VDD VSS
 
 * ----------------------------------------------------------------------------
-* Reference diode, VB1
+* Reference diode
 * ----------------------------------------------------------------------------
-* VB1 is taken from the IREF pin itself, so M1 copies IREF with no mirror in
-* between. The pin sits at M1's Vgs, well under the 1.1 V that the source needs.
+* The pin sits at M1's Vgs, well under the 1.1 V that the source needs, and
+* sets the PMOS master for every branch but M1's.
 
-* M1R: two M1 fingers of 2.5 um, so M1 carries IREF times half its finger count
+* M1R: two M1 fingers of 2.5 um
 XM1R     REF_D    IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
 +        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
@@ -111,7 +111,7 @@ XMLSR    G3_REF   VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.
 
 * MSNKC W 2: cascode, so the sink ignores OUT2_REF
 XMSNKC   OUT2_REF VBC_INT  SINK_M   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+        ad=0.58 as=0.58 pd=4.58 ps=4.58
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MSNK W 2.1: about 42 uA, so M3R with the level shift's current carries
 * one M3 finger's share of 1.5 mA
@@ -173,11 +173,64 @@ XMLEAK   VB2_INT  VDD      VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=
 +        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
+* PTAT core
+* ----------------------------------------------------------------------------
+* MA and MB run in weak inversion, so RCG carries their Vgs difference,
+* n kT/q ln 8, and the core's current rises with temperature and falls with
+* res_high_po. Most of M1's reference comes from here, so stage 1 gains
+* current at the hot corners, where its noise figure is worst, and keeps its
+* current at tt. The injection from the master holds the core out of its off
+* state whenever IREF flows, so it needs no start-up circuit.
+
+* MA W 80 L 0.5: weak inversion at 8 uA
+XMA      CG_A     CG_A     VSS      VSS  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16
++        ad=11.6 as=13.05 pd=84.64 ps=95.22
+
+* MB: four MA
+XMB      CG_B     CG_A     CG_S     VSS  sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=64
++        ad=46.4 as=47.85 pd=338.56 ps=349.14
+
+* RCG about 6.2 kohm: 50 mV over 8 uA
+XRCG     CG_S     VSS      VSS      sky130_fd_pr__res_high_po w=0.69 l=13
+
+* MPA, MPB: one PMOS unit each, the core's mirror
+XMPA     CG_B     CG_B     VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++        ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB     CG_A     CG_B     VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++        ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* MPI W 2 L 2: a few uA from the master, out of the off state
+XMPI     CG_A     PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ----------------------------------------------------------------------------
+* VB1 diode
+* ----------------------------------------------------------------------------
+* M1B carries the master's share and the core's, so M1 carries their sum
+* times half its finger count.
+
+* MPO 9 units: the core's current times 9
+XMPO     VB1_INT  CG_B     VDD      VDD  sky130_fd_pr__pfet_01v8 w=72 l=1 nf=9
++        ad=11.6 as=11.6 pd=82.9 ps=82.9
+
+* MPJ 2 units: the master's share, about 15 uA
+XMPJ     VB1_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
++        ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* M1BC W 3.2: M1c's current density, so M1B_D sits at M1's drain
+XM1BC    VB1_INT  VBC_INT  M1B_D    VSS  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1
++        ad=0.928 as=0.928 pd=6.98 ps=6.98
+
+* M1B: two M1 fingers of 2.5 um
+XM1B     M1B_D    VB1_INT  VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
++        ad=0.725 as=1.45 pd=5.58 ps=11.16
+
+* ----------------------------------------------------------------------------
 * Output feeds
 * ----------------------------------------------------------------------------
 * VB1 about 1 kohm: with stage 1's 14.4 pF bypass near 14 ns, low enough
 * for M1's gate to settle in start-up
-XRO1     IREF     VB1      VSS      sky130_fd_pr__res_high_po w=1.41 l=3.1
+XRO1     VB1_INT  VB1      VSS      sky130_fd_pr__res_high_po w=1.41 l=3.1
 
 * About 6 kohm each: with the 2.5 pF bypass in the stage, 12 to 20 ns over the corners
 XROC     VBC_INT  VBC      VSS      sky130_fd_pr__res_high_po w=0.69 l=12
@@ -189,6 +242,8 @@ XRONC    VBNC_INT VBNC     VSS      sky130_fd_pr__res_high_po w=0.69 l=12
 * Estimated wire loads (estimates, not extracted)
 * ----------------------------------------------------------------------------
 Cw_iref    IREF      VSS  20f
+Cw_vb1     VB1_INT   VSS  10f
+Cw_cg      CG_A      VSS  5f
 Cw_vbc     VBC_INT   VSS  10f
 Cw_vb2     VB2_INT   VSS  10f
 Cw_vbn     VBN_INT   VSS  10f

@@ -212,8 +212,8 @@ lassign [expected_stability] k_expected mu_expected
 
 test post-sp-names {post_sp prints its figures in order} -body {
     dict keys [figures post_sp.tcl $sp_dir]
-} -result {s11_max_db s21_min_db s22_max_db nf_max_db k_min mu_min s21_4g_db s21_ripple_db\
-    s21_1g_db s21_7g_db s21_f3db_high_ghz nf_min_db}
+} -result {s11_max_db s21_min_db s22_max_db nf_max_db nf_peak_ghz k_min mu_min s21_4g_db\
+    s21_ripple_db s21_1g_db s21_2g44_db s21_5g5_db s21_7g_db s21_f3db_high_ghz nf_min_db}
 
 test post-sp-values {post_sp figures of a known two-port} -body {
     set figures [figures post_sp.tcl $sp_dir]
@@ -223,20 +223,24 @@ test post-sp-values {post_sp figures of a known two-port} -body {
         s21_min_db              12.6    1e-4 \
         s22_max_db              -9.5    1e-4 \
         nf_max_db               4.5     1e-4 \
+        nf_peak_ghz             4.0     1e-6 \
         nf_min_db               2.0     1e-4 \
         k_min                   $k_expected   [expr {1e-5 * $k_expected}] \
         mu_min                  $mu_expected  [expr {1e-5 * $mu_expected}] \
         s21_4g_db               15      1e-4 \
         s21_ripple_db           2.4     1e-4 \
         s21_1g_db               9.0     1e-4 \
+        s21_2g44_db             11.88   1e-4 \
+        s21_5g5_db              11.4    1e-4 \
         s21_7g_db               7.8     1e-4 \
         s21_f3db_high_ghz       5.25    1e-4 \
     ] {
         lappend result $name [near [dict get $figures $name] $expected $tolerance]
     }
     set result
-} -result {s11_max_db ok s21_min_db ok s22_max_db ok nf_max_db ok nf_min_db ok k_min ok mu_min ok\
-    s21_4g_db ok s21_ripple_db ok s21_1g_db ok s21_7g_db ok s21_f3db_high_ghz ok}
+} -result {s11_max_db ok s21_min_db ok s22_max_db ok nf_max_db ok nf_peak_ghz ok nf_min_db ok k_min ok\
+    mu_min ok s21_4g_db ok s21_ripple_db ok s21_1g_db ok s21_2g44_db ok s21_5g5_db ok s21_7g_db ok\
+    s21_f3db_high_ghz ok}
 
 test post-sp-rs {the source resistance option moves the NF} -body {
     near [dict get [figures post_sp.tcl $sp_dir -rs 25] nf_max_db] \
@@ -320,13 +324,53 @@ proc write_tone {path stop {step 1e-12} {out_amplitude 0.1}} {
 # post_diag
 # ----------------------------------------------------------------------------
 
-test post-diag-shares {post_diag gives each device's share at 5 GHz} -body {
+# The shares of write_noise are the same at every frequency; here M1 takes
+# more of the noise at the 4 GHz peak than elsewhere.
+proc write_noise_peaked {dir peak_ghz} {
+    set four_kt_rs [expr {4 * 1.380649e-23 * 290.0 * 50}]
+    set rows {}
+    foreach ghz {3.1 4.0 5.0} {
+        set nf [expr {$ghz == $peak_ghz ? 4.5 : 3.0}]
+        set inoise [expr {sqrt($four_kt_rs * pow(10, $nf / 10.0))}]
+        set powers [expr {$ghz == $peak_ghz ? {0.7 0.2 0.1} : {0.5 0.3 0.2}}]
+        lassign $powers m1 rl rsrc
+        set generators [lmap power [list $m1 $m1 0.0 $rl $rl 0.0 0.0 $rsrc 0.0 $rsrc] {
+            expr {sqrt($power) * 1e-9}
+        }]
+        lappend rows [list [expr {$ghz * 1e9}] $inoise 1e-9 {*}$generators]
+    }
+    write_table [file join $dir noise.dat] {
+        frequency inoise_spectrum onoise_spectrum
+        onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8
+        onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.id
+        onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8.1overf
+        onoise_r.xdut.xrl.rbody onoise_r.xdut.xrl.rbody_thermal
+        onoise_r.xdut.xrl.rhead onoise_r.xdut.xrl.rhead_thermal
+        onoise_rsrc onoise_rsrc_1overf onoise_rsrc_thermal
+    } $rows
+}
+
+test post-diag-shares {post_diag gives each device's share at the NF peak} -body {
     set figures [figures post_diag.tcl $sp_dir]
     list [dict keys $figures] \
+        [near [dict get $figures nf_peak_db] 4.5 1e-4] \
+        [near [dict get $figures nf_peak_ghz] 4.0 1e-6] \
         [near [dict get $figures noise_share_xdut_xm1_pct] 50 1e-3] \
         [near [dict get $figures noise_share_xdut_xrl_pct] 30 1e-3] \
         [near [dict get $figures noise_share_rsrc_pct] 20 1e-3]
-} -result {{noise_share_xdut_xm1_pct noise_share_xdut_xrl_pct noise_share_rsrc_pct} ok ok ok}
+} -result {{nf_peak_db nf_peak_ghz noise_share_xdut_xm1_pct noise_share_xdut_xrl_pct noise_share_rsrc_pct}\
+    ok ok ok ok ok}
+
+foreach peak_ghz {4.0 3.1} {
+    test post-diag-peak-$peak_ghz "post_diag takes the shares at a peak at $peak_ghz GHz" -body {
+        set dir [run_dir diag_peak_$peak_ghz]
+        write_noise_peaked $dir $peak_ghz
+        set figures [figures post_diag.tcl $dir]
+        list [near [dict get $figures nf_peak_ghz] $peak_ghz 1e-6] \
+            [near [dict get $figures noise_share_xdut_xm1_pct] 70 1e-3] \
+            [near [dict get $figures noise_share_rsrc_pct] 10 1e-3]
+    } -result {ok ok ok}
+}
 
 # Extraction renumbers a drawn stage's devices and flattens the stage, so the
 # same generators come under names such as xdut.xcore.xs1.x12.
@@ -336,7 +380,8 @@ test post-diag-extracted {post_diag reads extracted device names} -body {
     set figures [figures post_diag.tcl $dir]
     list [dict keys $figures] \
         [near [dict get $figures noise_share_xdut_xcore_xs1_x12_pct] 50 1e-3]
-} -result {{noise_share_xdut_xcore_xs1_x12_pct noise_share_xdut_xcore_xs1_x3_pct noise_share_rsrc_pct} ok}
+} -result {{nf_peak_db nf_peak_ghz noise_share_xdut_xcore_xs1_x12_pct noise_share_xdut_xcore_xs1_x3_pct\
+    noise_share_rsrc_pct} ok}
 
 test post-diag-garbled {post_diag fails on a garbled noise table} -body {
     set dir [run_dir diag_garbled]

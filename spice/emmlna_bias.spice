@@ -1,10 +1,10 @@
 * ============================================================================
 * emmlna_bias.spice    replica bias for all three stages
 * ============================================================================
-* Every replica is one finger of the device that it copies, with that
-* device's finger width, length and drain voltage, and every NMOS that sets a
-* stage's current from IREF is one M1 finger. Keep it so: replicas of another
-* finger width drifted by up to 30% against their devices over the corners.
+* Every replica is made of fingers of the device that it copies, with that
+* device's finger width, length and drain voltage. Keep it so: replicas of
+* another finger width drifted by up to 30% against their devices over the
+* corners.
 
 .subckt emmlna_bias IREF VB1 VBC VB2 VBN VBNC VDD VSS
 
@@ -92,7 +92,7 @@ XRNC     VBNC_S   VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=10
 * VB2, stage-2 stack replica
 * ----------------------------------------------------------------------------
 * M3R carries a fixed sink current under the same self-bias as M3, so OUT2_REF
-* is OUT2 at M3's current density. M4R carries one M4 finger's share from the
+* is OUT2 at M3's current density. M4R carries two M4 fingers' share from the
 * master, and the comparator moves VB2 until M4R's drain equals OUT2_REF. M4
 * then sees M4R's Vgs and Vds, which matters because lvt at L 0.15 gains about
 * 1 mA per volt of drain voltage at 1.5 mA. The level shift (RLSR, MLSR) must
@@ -111,14 +111,14 @@ XMLSR    G3_REF   VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.
 
 * MSNKC W 2: cascode, so the sink ignores OUT2_REF
 XMSNKC   OUT2_REF VBC_INT  SINK_M   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
-+        ad=1.16 as=1.16 pd=8.58 ps=8.58
++        ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MSNK W 2.1: about 42 uA, so M3R with the level shift's current carries
-* one M3 finger's share of 1.5 mA
+* two M3 fingers' share of 1.5 mA
 XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
 +        ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* MPD 22 units: 165 uA, one M4 finger's share of 1.5 mA
+* MPD 22 units: 165 uA, two M4 fingers' share of 1.5 mA
 XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22
 +        ad=25.52 as=27.84 pd=182.38 ps=198.96
 

@@ -26,13 +26,15 @@ XRb4   VB2   G4    VSS  sky130_fd_pr__res_high_po w=0.35 l=11
 * ----------------------------------------------------------------------------
 * Current-reuse stack
 * ----------------------------------------------------------------------------
-* M3 W 140: gm near 11 mS at 1.5 mA, input capacitance within OUT1's budget
-XM3    OUT2  G3    VDD  VDD  sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28
-+      ad=20.3 as=21.75 pd=148.1 ps=158.7
+* M3 W 140: gm near 11 mS at 1.5 mA, input capacitance within OUT1's budget.
+* 2.5 um fingers, each fed from both ends, hold its gate near 1.9 ohm.
+XM3    OUT2  G3    VDD  VDD  sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=56
++      ad=20.3 as=21.025 pd=156.24 ps=161.82
 
-* M4 W 45: gm/Id near 10 at 1.5 mA, Vgs 0.74 V at tt
-XM4    OUT2  G4    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=9
-+      ad=7.25 as=7.25 pd=52.9 ps=52.9
+* M4 W 45: gm/Id near 10 at 1.5 mA, Vgs 0.73 V at tt. 2.5 um fingers, each
+* fed from both ends, hold its gate near 6 ohm.
+XM4    OUT2  G4    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=18
++      ad=6.525 as=7.25 pd=50.22 ps=55.8
 
 * ----------------------------------------------------------------------------
 * M3 self-bias with level shift

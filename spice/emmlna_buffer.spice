@@ -17,9 +17,10 @@ XRb5   VDD   G5    VSS  sky130_fd_pr__res_high_po w=0.35 l=9.5
 * ----------------------------------------------------------------------------
 * Follower
 * ----------------------------------------------------------------------------
-* M5 W 200: lvt keeps the source near 0.8 V at ss_cold, 1/gm near 16 ohm
-XM5    VDD   G5    S5   VSS  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40
-+      ad=29 as=30.45 pd=211.6 ps=222.2
+* M5 W 200: lvt keeps the source near 0.8 V at ss_cold, 1/gm near 16 ohm. Its 80
+* fingers of 2.5 um are fed from both ends, which holds the gate near 1.8 ohm.
+XM5    VDD   G5    S5   VSS  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=80
++      ad=29 as=29.725 pd=223.2 ps=228.78
 
 * ----------------------------------------------------------------------------
 * Output

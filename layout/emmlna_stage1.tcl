@@ -1,21 +1,27 @@
 # ============================================================================
 # emmlna_stage1.tcl    layout of the shunt-feedback cascode input stage
 # ============================================================================
-# The VB1 bypass bank lies along the bottom. Above it sit the Cin bank, the M1
-# and M1c pair with Cf, Rf and RL1 over it, and the VBC bypass. Lengths in um.
+# The Cin bank with Cf over it is on the left and the VBC bypass on the right.
+# Between them the VB1 bypass lies at the bottom, with the VSS strap along its
+# top edge, and M1, M1c, RL1 and Rf are stacked over it on the supply current's
+# path. Lengths in um.
 
 set cell emmlna_stage1
 
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-set finger_w   5.0
+set finger_w   2.5
 set gate_l     0.15
-set m1_nf      56
-set m1c_nf     40
+set m1_nf      112
+set m1c_nf     80
+set m1_rows    {1 2}            ;# licon rows added on the top and bottom gate bars
+set m1c_rows   {1 1}
+set m1_columns 5                ;# metal2 columns out of each source and drain band
+set m1c_columns 6
 
 set cin_unit   {25 25 2 2}      ;# w l nx ny
-set cb1_unit   {30 30 4 2}
+set cb1_unit   {30 30 2 1}
 set cbc_unit   {25 25 1 2}
 set cf_unit    {25 20 1 1}
 
@@ -26,16 +32,22 @@ set rf_size    {2.85 5.5}
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-set cb1_x0     5.0              ;# lower left corner of the VB1 bank
-set row_y      69.0             ;# bottom of the Cin and VBC banks
-set pair_y     85.0             ;# centre line of M1 and M1c
-set rg1_y      71.5             ;# Rg1 centre
-set link_w     1.2              ;# G1 and VBC risers on metal3
+set link_w     1.6              ;# G1 and VBC risers on metal3
 set link_gap   2.0              ;# Cin bank to the G1 riser
-set band_h     1.0              ;# source and drain straps on metal2
-set strap_legs 4                ;# VSS legs over M1's lower gate strap
-set leg_w      2.0
-set vdd_y      124.0            ;# bottom of the VDD strap
+set bank_gap   1.3              ;# riser to the VB1 bank
+set vss_h      3.0              ;# VSS strap on metal3 over the VB1 bank
+set d1_h       2.4              ;# D1 strap between M1 and M1c
+set column_w   1.1              ;# metal2 columns out of the source and drain bands
+set piece_l    1.5              ;# metal2 pieces from the gate bars to their straps
+set ring_gap   1.6              ;# gate bar to guard ring
+set d1_gap     1.0              ;# M1's guard ring to the D1 strap
+set rf_offset  -12.0            ;# Rf left of RL1, which is centred over M1c
+set rf_room    1.7              ;# headroom for Rf to grow 30% in length
+set lp1_w      3.0              ;# LP1 riser
+
+# Widths and cut counts on the path from LP1 to VSS carry a 10 mA design
+# current at no more than two thirds of the kit's LEF ratings. The gaps above
+# keep G1's wiring capacitance low, since the noise figure follows it closely.
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -69,6 +81,14 @@ proc stack {top x y {half 0.3}} {
     }
 }
 
+# metal1 area up to metal3 with arrays of via1 and via2 over all of it
+proc stack_area {x0 y0 x1 y1} {
+    rect metal2 $x0 $y0 $x1 $y1
+    rect metal3 $x0 $y0 $x1 $y1
+    rect via1 [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
+    rect via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+}
+
 # generated device with its own origin moved to x y
 proc place {name device x y args} {
     set flip [expr {[lindex $args 0] eq "sideways"}]
@@ -97,18 +117,20 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# MIM bank: unit pitch and the x of each column's top-plate strap
+# MIM bank: unit pitch and the x of a strap on each column's top plate, at
+# its left edge, its middle or its right edge
 proc mim_size {unit} {
     lassign $unit w l nx ny
     set pitch_x [expr {$w + 1.86 + 1.2}]
     set pitch_y [expr {$l + 0.4 + 1.2}]
     return [list [expr {$nx * $pitch_x - 1.2}] [expr {$ny * $pitch_y - 1.2}]]
 }
-proc mim_tops {unit x0} {
+proc mim_tops {unit x0 {at middle}} {
     lassign $unit w l nx
+    set offset [dict get [list left 0.755 middle [expr {$w / 2.0 + 0.2}] right [expr {$w - 0.355}]] $at]
     set tops {}
     for {set col 0} {$col < $nx} {incr col} {
-        lappend tops [expr {$x0 + $col * ($w + 3.06) + ($w + 1.86) / 2.0 - 0.73}]
+        lappend tops [expr {$x0 + $col * ($w + 3.06) + $offset}]
     }
     return $tops
 }
@@ -121,14 +143,16 @@ proc mim {name unit x0 y0} {
     rect metal3 $x0 $y0 [expr {$x0 + $width}] [expr {$y0 + $height}]
 }
 
-# top plates joined by a metal4 bar past the edge at y (above or below)
-proc mim_join {unit x0 edge side {reach {}}} {
-    set tops [mim_tops $unit $x0]
+# Top plates joined by a metal4 bar past the edge at y (above or below). The
+# stubs start inside the edge, where a bank of one row ends its top plates.
+proc mim_join {unit x0 edge side {reach {}} {at middle}} {
+    set tops [mim_tops $unit $x0 $at]
     set near [expr {$edge + $side * 1.2}]
     set far  [expr {$edge + $side * 2.0}]
+    set inner [expr {$edge - $side * 0.4}]
     foreach x $tops {
-        rect metal4 [expr {$x - 0.26}] [expr {min($edge, $far)}] \
-                    [expr {$x + 0.26}] [expr {max($edge, $far)}]
+        rect metal4 [expr {$x - 0.26}] [expr {min($inner, $far)}] \
+                    [expr {$x + 0.26}] [expr {max($inner, $far)}]
     }
     set xs [concat $tops $reach]
     rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.26}] [expr {min($near, $far)}] \
@@ -137,23 +161,144 @@ proc mim_join {unit x0 edge side {reach {}}} {
 }
 
 # ----------------------------------------------------------------------------
-# MOS pair geometry
+# MOS geometry
 # ----------------------------------------------------------------------------
-set pitch    0.48
-set ring_x   [expr {(($m1_nf - 1) * $pitch + 1.62) / 2.0}]
-set m1c_ring [expr {(($m1c_nf - 1) * $pitch + 1.62) / 2.0}]
-set m1_x     [expr {[lindex [mim_size $cin_unit] 0] + $link_gap + 1.7 + $ring_x}]
-set m1c_x    [expr {$m1_x + $ring_x + $m1c_ring + 0.77}]
-set gate_y0  [expr {$finger_w / 2.0 + 0.145}]
-set gate_y1  [expr {$finger_w / 2.0 + 0.405}]
+# Offsets from a device's centre line. The generator's gate contacts sit in
+# the first licon row past each end of the diffusion; the bar adds rows
+# outside it at the licon pitch.
+set half_w   [expr {$finger_w / 2.0}]
+set bar_in   [expr {$half_w + 0.16}]            ;# metal1 bar, inner edge
 
-# strap rows on metal2, each over its own third of the fingers
-set row_top  [list [expr {$pair_y + 1.55 - $band_h / 2.0}] [expr {$pair_y + 1.55 + $band_h / 2.0}]]
-set row_mid  [list [expr {$pair_y - $band_h / 2.0}] [expr {$pair_y + $band_h / 2.0}]]
-set row_bot  [list [expr {$pair_y - 1.55 - $band_h / 2.0}] [expr {$pair_y - 1.55 + $band_h / 2.0}]]
+proc bar_top {rows} {
+    global half_w
+    return [expr {$half_w + 0.36 + 0.34 * $rows}]  ;# top of the outer licon row
+}
+proc ring_offset {rows} {
+    global ring_gap
+    expr {[bar_top [tcl::mathfunc::max {*}$rows]] + 0.35 + $ring_gap}
+}
+proc ring_half {nf}     { expr {$nf * 0.24 + 0.57} }
 
 proc stripe {x nf j} { expr {$x + ($j - $nf / 2.0) * 0.48} }
 proc finger {x nf i} { expr {$x + ($i - ($nf - 1) / 2.0) * 0.48} }
+
+# centres of the metal2 columns, each over an equal share of the fingers
+proc columns {x nf count} {
+    set share [expr {$nf * 0.48 / $count}]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {$x + ($k - ($count - 1) / 2.0) * $share}]
+    }
+    return $xs
+}
+
+# Gate bars across both ends of the fingers, rows giving the licon rows added
+# at the top and at the bottom. Each bar is poly under li and metal1. Licons
+# fill the first row between the generator's contacts, and mcons sit on that
+# row and on every second row after it. Short metal2 pieces between the
+# columns take the metal1 bar up to a metal3 strap along its outer edge,
+# which runs on to the riser edge at reach.
+proc gate_bars {x y nf rows cols reach} {
+    global half_w bar_in column_w piece_l
+    set px0  [expr {[finger $x $nf 0] - 0.165}]
+    set px1  [expr {[finger $x $nf [expr {$nf - 1}]] + 0.165}]
+    set mx0  [expr {[stripe $x $nf 0] - 0.2}]
+    set mx1  [expr {[stripe $x $nf $nf] + 0.2}]
+    foreach side {1 -1} count $rows {
+        set top [bar_top $count]
+        set a [expr {$y + $side * ($half_w + 0.08)}]
+        set b [expr {$y + $side * ($top + 0.08)}]
+        rect poly $px0 [expr {min($a, $b)}] $px1 [expr {max($a, $b)}]
+        set a [expr {$y + $side * ($half_w + 0.19)}]
+        set b [expr {$y + $side * $top}]
+        rect locali $px0 [expr {min($a, $b)}] $px1 [expr {max($a, $b)}]
+        set a [expr {$y + $side * $bar_in}]
+        set b [expr {$y + $side * ($top + 0.03)}]
+        rect metal1 $mx0 [expr {min($a, $b)}] $mx1 [expr {max($a, $b)}]
+
+        for {set row 1} {$row <= $count} {incr row} {
+            set c0 [expr {$y + $side * ($half_w + 0.19 + 0.34 * $row)}]
+            set c1 [expr {$y + $side * ($half_w + 0.36 + 0.34 * $row)}]
+            set box [list [expr {$px0 + 0.08}] [expr {min($c0, $c1)}] [expr {$px1 - 0.08}] [expr {max($c0, $c1)}]]
+            rect pc {*}$box
+            if {$row % 2 == 0} { rect mcon {*}$box }
+        }
+
+        # first row, on the fingers that the generator contacts at the
+        # other end (it puts the odd fingers' contacts on top)
+        set c0 [expr {$y + $side * ($half_w + 0.19)}]
+        set c1 [expr {$y + $side * ($half_w + 0.36)}]
+        for {set i [expr {$side > 0 ? 0 : 1}]} {$i < $nf} {incr i 2} {
+            set xf [finger $x $nf $i]
+            set box [list [expr {$xf - 0.085}] [expr {min($c0, $c1)}] [expr {$xf + 0.085}] [expr {max($c0, $c1)}]]
+            rect pc {*}$box
+            rect mcon {*}$box
+        }
+
+        # pieces and strap on the outer 0.6 um of the metal1 bar
+        set a [expr {$y + $side * max($bar_in, $top + 0.03 - 0.6)}]
+        set b [expr {$y + $side * ($top + 0.03)}]
+        set lo [expr {min($a, $b)}]
+        set hi [expr {max($a, $b)}]
+        set edges [list $mx0]
+        foreach cx $cols {
+            lappend edges [expr {$cx - $column_w / 2.0 - 0.3}] [expr {$cx + $column_w / 2.0 + 0.3}]
+        }
+        lappend edges $mx1
+        foreach {e0 e1} $edges {
+            if {$e1 - $e0 < 0.6} continue
+            set e0 [expr {max($e0, ($e0 + $e1 - $piece_l) / 2.0)}]
+            set e1 [expr {min($e1, $e0 + $piece_l)}]
+            rect metal2 $e0 $lo $e1 $hi
+            rect via1 [expr {$e0 + 0.03}] [expr {$lo + 0.03}] [expr {$e1 - 0.03}] [expr {$hi - 0.03}]
+            rect via2 [expr {$e0 + 0.05}] [expr {$lo + 0.05}] [expr {$e1 - 0.05}] [expr {$hi - 0.05}]
+        }
+        rect metal3 [expr {min($mx0, $reach)}] $lo [expr {max($mx1, $reach)}] $hi
+    }
+}
+
+# Source and drain bands: a metal2 band from lo to hi over the centre line
+# picks up the generator's metal1 on every second stripe through via1.
+proc band {x y nf parity lo hi} {
+    set lo [expr {$y + $lo}]
+    set hi [expr {$y + $hi}]
+    for {set j $parity} {$j <= $nf} {incr j 2} {
+        set xs [stripe $x $nf $j]
+        rect metal1 [expr {$xs - 0.13}] $lo [expr {$xs + 0.13}] $hi
+        rect via1 [expr {$xs - 0.13}] [expr {$lo + 0.03}] [expr {$xs + 0.13}] [expr {$hi - 0.03}]
+    }
+    set first [stripe $x $nf $parity]
+    set last  [stripe $x $nf [expr {$nf - $parity}]]
+    rect metal2 [expr {$first - 0.13}] $lo [expr {$last + 0.13}] $hi
+}
+
+# metal2 columns from a band edge at y_from out to a strap edge at y_to
+proc band_columns {cols y_from y_to} {
+    global column_w
+    foreach cx $cols {
+        rect metal2 [expr {$cx - $column_w / 2.0}] [expr {min($y_from, $y_to)}] \
+                    [expr {$cx + $column_w / 2.0}] [expr {max($y_from, $y_to)}]
+    }
+}
+
+# Metal1 up both sides of a MOS guard ring, so that its upper and lower
+# sides meet on metal1 and not only through li. The generator draws no side
+# contacts, which clash with the upper and lower rows at the corners.
+proc ring_sides {x y half offset} {
+    foreach side {-1 1} {
+        set xs [expr {$x + $side * $half}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y - $offset - 0.115}] \
+                    [expr {$xs + 0.115}] [expr {$y + $offset + 0.115}]
+    }
+}
+
+# guard ring side: metal1 widened and via1 to the metal2 strap over it
+proc ring_tie {x0 x1 y_ring side} {
+    set a [expr {$y_ring - $side * 0.115}]
+    set b [expr {$y_ring + $side * 0.205}]
+    rect metal1 $x0 [expr {min($a, $b)}] $x1 [expr {max($a, $b)}]
+    rect via1 [expr {$x0 + 0.03}] [expr {min($a, $b) + 0.03}] [expr {$x1 - 0.03}] [expr {max($a, $b) - 0.03}]
+}
 
 # ----------------------------------------------------------------------------
 # Start
@@ -164,178 +309,190 @@ units internal
 snap internal
 
 # ----------------------------------------------------------------------------
-# VB1 bypass bank
-# ----------------------------------------------------------------------------
-lassign [mim_size $cb1_unit] cb1_w cb1_h
-mim xcb1 $cb1_unit $cb1_x0 0
-lassign [mim_join $cb1_unit $cb1_x0 $cb1_h 1] vb1_y0 vb1_y1
-
-# ----------------------------------------------------------------------------
-# Cin bank and the G1 riser
+# Cin bank with the G1 riser, Cf above it
 # ----------------------------------------------------------------------------
 lassign [mim_size $cin_unit] cin_w cin_h
 set link_x0 [expr {$cin_w + $link_gap}]
 set link_x1 [expr {$link_x0 + $link_w}]
-mim xcin $cin_unit 0 $row_y
-lassign [mim_join $cin_unit 0 $row_y -1 $link_x1] g1_y0 g1_y1
-rect metal3 $link_x0 $g1_y0 $link_x1 [expr {$pair_y + 5.2}]
+mim xcin $cin_unit 0 0
+lassign [mim_join $cin_unit 0 $cin_h 1 $link_x1 right] g1_y0 g1_y1
 via via3 [expr {$link_x0 + 0.1}] [expr {$g1_y0 + 0.1}] \
          [expr {$link_x1 - 0.1}] [expr {$g1_y1 - 0.1}] 0
+
+# flipped so that its bottom plate contact lies away from the FB end
+lassign [mim_size $cf_unit] cf_w cf_h
+set cf_y0 [expr {$g1_y1 + 0.4}]
+place xcf sky130_fd_pr__cap_mim_m3_1 [expr {$link_x1 - $cf_w / 2.0}] \
+    [expr {$cf_y0 + $cf_h / 2.0}] sideways w [lindex $cf_unit 0] l [lindex $cf_unit 1]
+
+# ----------------------------------------------------------------------------
+# VB1 bypass bank and the VSS strap over it
+# ----------------------------------------------------------------------------
+lassign [mim_size $cb1_unit] cb1_w cb1_h
+set cb1_x0 [expr {$link_x1 + $bank_gap}]
+set mid_x  [expr {$cb1_x0 + $cb1_w / 2.0}]
+mim xcb1 $cb1_unit $cb1_x0 0
+
+set m1_ring  [ring_offset $m1_rows]
+set m1_y     [expr {$cb1_h + $vss_h + $m1_ring + 0.115}]
+set vss_x0   [expr {$mid_x - [ring_half $m1_nf] - 0.4}]
+set vss_x1   [expr {$mid_x + [ring_half $m1_nf] + 0.4}]
+set vss_y1   [expr {$m1_y - $m1_ring - 0.115}]
+set vss_m2   [expr {$m1_y - $m1_ring + 0.115}]
+rect metal3 $vss_x0 $cb1_h $vss_x1 $vss_y1
+rect metal2 $vss_x0 [expr {$cb1_h + 0.4}] $vss_x1 $vss_m2
+rect via2 [expr {$vss_x0 + 0.1}] [expr {$cb1_h + 0.5}] [expr {$vss_x1 - 0.1}] [expr {$vss_y1 - 0.1}]
+
+# ----------------------------------------------------------------------------
+# Rg1 between the VB1 bar and the G1 riser
+# ----------------------------------------------------------------------------
+lassign $rg1_size rg1_w rg1_l
+set rg1_x   [expr {($link_x1 + $mid_x - [ring_half $m1_nf]) / 2.0}]
+set rg1_bot [expr {$cb1_h + 1.6}]
+set rg1_y   [expr {$rg1_bot + $rg1_l / 2.0 + 1.0}]
+set rg1_top [expr {$rg1_y + $rg1_l / 2.0 + 1.0}]
+lassign [mim_join $cb1_unit $cb1_x0 $cb1_h 1 $rg1_x left] vb1_y0 vb1_y1
+place xrg1 [res_high_po $rg1_w] $rg1_x $rg1_y l $rg1_l viagr 100
+stack metal4 $rg1_x $rg1_bot 0.25
+stack metal3 $rg1_x $rg1_top 0.25
+set strap_y1 [expr {$m1_y + [bar_top [lindex $m1_rows 0]] + 0.03}]
+rect metal3 $link_x0 [expr {min($rg1_top - 0.4, $strap_y1 - 0.6)}] \
+            [expr {$rg1_x + 0.5}] [expr {max($rg1_top + 0.4, $strap_y1)}]
 
 # ----------------------------------------------------------------------------
 # M1 and M1c, each in its own guard ring
 # ----------------------------------------------------------------------------
-# Metal1 covers only the third of each stripe that its strap row needs, so
-# that D1 and OUT1 see little of the stripes of the other nets.
-set mos_args [list w $finger_w l $gate_l viagl 100 viagr 100]
-# The generator calls the even stripes drains. A "+" puts a stripe's metal at
-# its bottom and a "-" at its top.
-place xm1  sky130_fd_pr__nfet_01v8 $m1_x  $pair_y nf $m1_nf  {*}$mos_args viadrn +30 viasrc 30
-place xm1c sky130_fd_pr__nfet_01v8 $m1c_x $pair_y nf $m1c_nf {*}$mos_args viadrn 30 viasrc -30
+set m1c_ring [ring_offset $m1c_rows]
+set d1_y0    [expr {$m1_y + $m1_ring + $d1_gap}]
+set d1_y1    [expr {$d1_y0 + $d1_h}]
+set m1c_y    [expr {$d1_y1 + 0.05 + $m1c_ring + 0.115}]
 
-# gate pads: odd fingers on top, even ones below
-set vbc_x0 [expr {$m1c_x + $m1c_ring + 0.8}]
-foreach {x nf link} [list $m1_x $m1_nf $link_x0 $m1c_x $m1c_nf $vbc_x0] {
-    foreach side {1 -1} first {1 0} {
-        set x0 [expr {[finger $x $nf $first] - 0.145}]
-        set x1 [expr {[finger $x $nf [expr {$nf - 2 + $first}]] + 0.145}]
-        set y0 [expr {$pair_y + $side * $gate_y0}]
-        set y1 [expr {$pair_y + $side * $gate_y1}]
-        set yo [expr {$pair_y + $side * ($gate_y1 + 0.05)}]
-        rect metal1 $x0 [expr {min($y0, $y1)}] $x1 [expr {max($y0, $y1)}]
-        via via1 [expr {$x0 + 0.03}] [expr {min($y0, $y1)}] [expr {$x1 - 0.03}] [expr {max($y0, $y1)}] 0
-        rect metal2 [expr {min($x0, $link)}] [expr {min($y0, $yo)}] \
-                    [expr {max($x1, $link + $link_w)}] [expr {max($y0, $yo)}]
-        via via2 [expr {$link + 0.1}] [expr {min($y0, $yo) + 0.015}] \
-                 [expr {$link + $link_w - 0.1}] [expr {max($y0, $yo) - 0.015}] 0
-    }
+# The generator calls the even stripes drains and the odd ones sources. A
+# "+" puts a stripe's metal1 at its lower end, a "-" at its upper end and no
+# sign in its middle. M1's D1 metal sits in the middle, away from both gate
+# bars, because every fF between D1 and G1 is multiplied on the input.
+foreach {name nf y rows vias} [list \
+        xm1  $m1_nf  $m1_y  $m1_rows  {viadrn +40 viasrc 30} \
+        xm1c $m1c_nf $m1c_y $m1c_rows {viadrn +50 viasrc -50}] {
+    set guard [expr {[ring_offset $rows] - $half_w - 0.44}]
+    place $name sky130_fd_pr__nfet_01v8 $mid_x $y nf $nf w $finger_w l $gate_l \
+        {*}$vias viagt 100 viagb 100 set_y_to_guard $guard
 }
 
-# stripes to their rows, even ones (M1's sources and M1c's D1 side) first
-proc to_row {x nf parity row} {
-    lassign $row y0 y1
-    for {set j $parity} {$j <= $nf} {incr j 2} {
-        set xs [stripe $x $nf $j]
-        rect metal1 [expr {$xs - 0.13}] $y0 [expr {$xs + 0.13}] $y1
-        via via1 [expr {$xs - 0.13}] [expr {$y0 + 0.03}] [expr {$xs + 0.13}] [expr {$y1 - 0.03}] 0
-    }
-}
-to_row $m1_x  $m1_nf  0 $row_bot
-to_row $m1_x  $m1_nf  1 $row_mid
-to_row $m1c_x $m1c_nf 0 $row_mid
-to_row $m1c_x $m1c_nf 1 $row_top
+set vbc_x0   [expr {$cb1_x0 + $cb1_w + $bank_gap}]
+set vbc_x1   [expr {$vbc_x0 + $link_w}]
+set m1_cols  [columns $mid_x $m1_nf $m1_columns]
+set m1c_cols [columns $mid_x $m1c_nf $m1c_columns]
+gate_bars $mid_x $m1_y  $m1_nf  $m1_rows  $m1_cols  $link_x0
+gate_bars $mid_x $m1c_y $m1c_nf $m1c_rows $m1c_cols $vbc_x1
 
-# D1 across both devices
-rect metal2 [expr {[stripe $m1_x $m1_nf 1] - 0.2}] [lindex $row_mid 0] \
-            [expr {[stripe $m1c_x $m1c_nf $m1c_nf] + 0.2}] [lindex $row_mid 1]
+# M1: sources (even) down to VSS, drains (odd) up to D1
+band $mid_x $m1_y $m1_nf 0 -1.05 -0.41
+band $mid_x $m1_y $m1_nf 1 -0.26 0.38
+band_columns $m1_cols [expr {$m1_y - 0.41}] $vss_m2
+band_columns $m1_cols [expr {$m1_y - 0.26}] [expr {$d1_y0 + 0.1}]
 
-# OUT1 over M1c
-rect metal2 [expr {[stripe $m1c_x $m1c_nf 1] - 0.2}] [lindex $row_top 0] \
-            [expr {[stripe $m1c_x $m1c_nf [expr {$m1c_nf - 1}]] + 0.2}] [lindex $row_top 1]
+# M1c: sources (even) down to D1, drains (odd) up to OUT1
+set out_y0 [expr {$m1c_y + $m1c_ring + 0.165}]
+band $mid_x $m1c_y $m1c_nf 0 -0.84 -0.2
+band $mid_x $m1c_y $m1c_nf 1 0.2 0.84
+band_columns $m1c_cols [expr {$m1c_y - 0.2}] [expr {$d1_y1 - 0.1}]
+band_columns $m1c_cols [expr {$m1c_y + 0.2}] [expr {$out_y0 + 0.1}]
 
-# VSS under M1, tied to the ring sides of M1 and the left side of M1c
-lassign $row_bot bot0 bot1
-set ring_sides [list [expr {$m1_x - $ring_x}] [expr {$m1_x + $ring_x}] [expr {$m1c_x - $m1c_ring}]]
-rect metal2 [expr {[lindex $ring_sides 0] - 0.2}] $bot0 [expr {[lindex $ring_sides 2] + 0.2}] $bot1
-foreach xs $ring_sides {
-    rect metal1 [expr {$xs - 0.13}] $bot0 [expr {$xs + 0.13}] $bot1
-    via via1 [expr {$xs - 0.13}] [expr {$bot0 + 0.03}] [expr {$xs + 0.13}] [expr {$bot1 - 0.03}] 0
-}
+# D1 strap on metal2 and metal3
+set d1_x0 [expr {$mid_x - [ring_half $m1_nf] + 0.3}]
+set d1_x1 [expr {$mid_x + [ring_half $m1_nf] - 0.3}]
+rect metal2 $d1_x0 $d1_y0 $d1_x1 $d1_y1
+rect metal3 $d1_x0 $d1_y0 $d1_x1 $d1_y1
+rect via2 [expr {$d1_x0 + 0.1}] [expr {$d1_y0 + 0.1}] [expr {$d1_x1 - 0.1}] [expr {$d1_y1 - 0.1}]
 
-# ----------------------------------------------------------------------------
-# VSS strap from M1's sources down to the VB1 bank
-# ----------------------------------------------------------------------------
-# It crosses M1's lower gate strap in a few legs only, to keep G1 light.
-set strap_x0 [expr {$m1_x - $ring_x + 3.5}]
-set strap_x1 [expr {$m1_x + $ring_x - 0.4}]
-set strap_y  [expr {$pair_y - $finger_w / 2.0 - 1.1}]
-rect metal3 $strap_x0 [expr {$cb1_h - 0.5}] $strap_x1 $strap_y
-rect metal3 $strap_x0 $bot0 $strap_x1 $bot1
-via via2 [expr {$strap_x0 + 0.1}] [expr {$bot0 + 0.1}] [expr {$strap_x1 - 0.1}] [expr {$bot1 - 0.1}] 0
-set leg_pitch [expr {($strap_x1 - $strap_x0 - $leg_w) / ($strap_legs - 1)}]
-for {set leg 0} {$leg < $strap_legs} {incr leg} {
-    set x [expr {$strap_x0 + $leg * $leg_pitch}]
-    rect metal3 $x $strap_y [expr {$x + $leg_w}] $bot0
+# guard rings: M1's lower side to the VSS strap, M1c's ring down to M1's
+set m1_half  [ring_half $m1_nf]
+set m1c_half [ring_half $m1c_nf]
+ring_sides $mid_x $m1_y  $m1_half  $m1_ring
+ring_sides $mid_x $m1c_y $m1c_half $m1c_ring
+ring_tie [expr {$mid_x - $m1_half + 0.3}] [expr {$mid_x + $m1_half - 0.3}] [expr {$m1_y - $m1_ring}] -1
+foreach xs [list [expr {$mid_x - $m1c_half + 1.0}] [expr {$mid_x + $m1c_half - 1.0}]] {
+    rect metal1 [expr {$xs - 0.25}] [expr {$m1_y + $m1_ring}] [expr {$xs + 0.25}] [expr {$m1c_y - $m1c_ring}]
 }
 
-# ----------------------------------------------------------------------------
-# Rg1 from the VB1 bar to the G1 riser
-# ----------------------------------------------------------------------------
-lassign $rg1_size rg1_w rg1_l
-set rg1_x [expr {$link_x1 + 1.9}]
-place xrg1 [res_high_po $rg1_w] $rg1_x $rg1_y l $rg1_l
-set rg1_top [expr {$rg1_y + $rg1_l / 2.0 + 1.0}]
-set rg1_bot [expr {$rg1_y - $rg1_l / 2.0 - 1.0}]
-stack metal3 $rg1_x $rg1_top 0.25
-rect metal3 $link_x0 [expr {$rg1_top - 0.4}] [expr {$rg1_x + 0.3}] [expr {$rg1_top + 0.4}]
-stack metal4 $rg1_x $rg1_bot 0.25
-rect metal4 [expr {$rg1_x - 0.4}] $vb1_y0 [expr {$rg1_x + 0.4}] $rg1_bot
+# Rg1's ring to M1's lower side
+set ring_y [expr {$m1_y - $m1_ring}]
+rect metal1 [expr {$rg1_x + 0.6}] [expr {$ring_y - 0.205}] [expr {$mid_x - $m1_half + 0.5}] [expr {$ring_y + 0.115}]
 
 # ----------------------------------------------------------------------------
-# Cf over M1, flipped so that its bottom plate meets the G1 riser
-# ----------------------------------------------------------------------------
-lassign [mim_size $cf_unit] cf_w cf_h
-set cf_y0 [expr {$pair_y + 4.6}]
-place xcf sky130_fd_pr__cap_mim_m3_1 [expr {$link_x0 + $cf_w / 2.0}] \
-    [expr {$cf_y0 + $cf_h / 2.0}] sideways w [lindex $cf_unit 0] l [lindex $cf_unit 1]
-
-# ----------------------------------------------------------------------------
-# Rf and RL1 over M1c, OUT1 riser from M1c's drains
+# RL1 and Rf over M1c on the OUT1 strap
 # ----------------------------------------------------------------------------
 lassign $rf_size  rf_w  rf_l
 lassign $rl1_size rl1_w rl1_l
-set res_y0 [expr {$pair_y + $finger_w / 2.0 + 1.4}]
-set rf_x   [expr {$m1c_x - 5.0}]
-set rl1_x  [expr {$m1c_x + 3.0}]
-set rf_y   [expr {$res_y0 + $rf_l / 2.0 + 2.73}]
-set rl1_y  [expr {$res_y0 + $rl1_l / 2.0 + 2.73}]
-place xrf  [res_high_po $rf_w]  $rf_x  $rf_y  l $rf_l
-place xrl1 [res_high_po $rl1_w] $rl1_x $rl1_y l $rl1_l
+set res_y0 [expr {$m1c_y + $m1c_ring + 3.215}]    ;# bottom of both bodies
+set rl1_x  $mid_x
+set rf_x   [expr {$mid_x + $rf_offset}]
+set rl1_y  [expr {$res_y0 + $rl1_l / 2.0}]
+set rf_y   [expr {$res_y0 + $rf_l / 2.0}]
+place xrl1 [res_high_po $rl1_w] $rl1_x $rl1_y l $rl1_l viagb 100
+place xrf  [res_high_po $rf_w]  $rf_x  $rf_y  l $rf_l  viagb 100
 
-set out_y [expr {$rf_y - $rf_l / 2.0 - 1.0}]
-stack metal3 $rf_x  $out_y
-stack metal3 $rl1_x $out_y
-rect metal3 [expr {$rf_x - 0.4}] [expr {$out_y - 0.4}] [expr {$rl1_x + 0.4}] [expr {$out_y + 0.4}]
-lassign $row_top top0 top1
-rect metal3 [expr {$m1c_x - 1.0}] $top0 [expr {$m1c_x + 1.0}] [expr {$out_y + 0.4}]
-via via2 [expr {$m1c_x - 0.9}] [expr {$top0 + 0.1}] [expr {$m1c_x + 0.9}] [expr {$top1 - 0.1}] 0
+# bottom heads on the OUT1 strap, rings down to M1c's ring
+set head_y0 [expr {$res_y0 - 2.02}]
+set head_y1 [expr {$res_y0 + 0.025}]
+set out_x0  [expr {[lindex $m1c_cols 0] - $column_w / 2.0}]
+set out_x1  [expr {[lindex $m1c_cols end] + $column_w / 2.0}]
+rect metal2 $out_x0 $out_y0 $out_x1 $head_y1
+rect metal3 $out_x0 $out_y0 $out_x1 $head_y1
+rect via2 [expr {$out_x0 + 0.1}] [expr {$out_y0 + 0.1}] [expr {$out_x1 - 0.1}] [expr {$head_y0 - 0.2}]
+foreach {x w} [list $rl1_x $rl1_w $rf_x $rf_w] {
+    set hx [expr {$w / 2.0 - 0.02}]
+    stack_area [expr {$x - $hx}] $head_y0 [expr {$x + $hx}] $head_y1
+    set rx [expr {$w / 2.0 + 0.3}]
+    rect metal1 [expr {$x - $rx}] [expr {$m1c_y + $m1c_ring}] [expr {$x + $rx}] [expr {$res_y0 - 2.645}]
+}
 
-set fb_y [expr {$rf_y + $rf_l / 2.0 + 1.0}]
+# RL1's top head up to LP1 on metal3
+set lp1_y0 [expr {$res_y0 + $rl1_l - 0.025}]
+set hx [expr {$rl1_w / 2.0 - 0.02}]
+stack_area [expr {$rl1_x - $hx}] $lp1_y0 [expr {$rl1_x + $hx}] [expr {$lp1_y0 + 2.045}]
+
+# Rf's top head to Cf's top plate on metal4
+set fb_y [expr {$res_y0 + $rf_l + 1.0}]
 stack metal4 $rf_x $fb_y
-rect metal4 [expr {$link_x0 + $cf_w - 2.0}] [expr {$fb_y - 0.5}] [expr {$rf_x + 0.4}] [expr {$fb_y + 0.5}]
-
-set lp1_y [expr {$rl1_y + $rl1_l / 2.0 + 1.0}]
-stack metal3 $rl1_x $lp1_y
-rect metal3 [expr {$rl1_x - 0.75}] [expr {$lp1_y - 0.4}] [expr {$rl1_x + 0.75}] [expr {$vdd_y + 2.0}]
+rect metal4 [expr {$link_x1 - 2.0}] [expr {$fb_y - 0.5}] [expr {$rf_x + 0.4}] [expr {$fb_y + 0.5}]
 
 # ----------------------------------------------------------------------------
-# VBC bypass beside M1c and its riser
+# G1 riser
+# ----------------------------------------------------------------------------
+rect metal3 $link_x0 [expr {$m1_y - [bar_top [lindex $m1_rows 1]] - 0.03}] $link_x1 [expr {$cf_y0 + 2.0}]
+
+# ----------------------------------------------------------------------------
+# VBC bypass on the right and its riser
 # ----------------------------------------------------------------------------
 lassign [mim_size $cbc_unit] cbc_w cbc_h
-set vbc_x1 [expr {$vbc_x0 + $link_w}]
 set cbc_x0 [expr {$vbc_x1 + 1.5}]
-mim xcbc $cbc_unit $cbc_x0 $row_y
-lassign [mim_join $cbc_unit $cbc_x0 $row_y -1 $vbc_x0] vbc_y0 vbc_y1
-rect metal3 $vbc_x0 $vbc_y0 $vbc_x1 [expr {$pair_y + $gate_y1 + 0.2}]
+mim xcbc $cbc_unit $cbc_x0 0
+lassign [mim_join $cbc_unit $cbc_x0 $cbc_h 1 $vbc_x0 left] vbc_y0 vbc_y1
+rect metal3 $vbc_x0 [expr {$m1c_y - [bar_top [lindex $m1c_rows 1]] - 0.03}] $vbc_x1 $vbc_y1
 via via3 [expr {$vbc_x0 + 0.1}] [expr {$vbc_y0 + 0.1}] [expr {$vbc_x1 - 0.1}] [expr {$vbc_y1 - 0.1}] 0
 
 # bottom plates to the VB1 bank
-rect metal3 $cbc_x0 [expr {$cb1_h - 0.5}] [expr {$cbc_x0 + $cbc_w}] $row_y
+rect metal3 [expr {$cb1_x0 + $cb1_w}] 0 $cbc_x0 $cb1_h
 
 # ----------------------------------------------------------------------------
 # VDD strap and ports
 # ----------------------------------------------------------------------------
 set cell_x1 [expr {$cbc_x0 + $cbc_w}]
+set vdd_y   [expr {max($cf_y0 + $cf_h, $res_y0 + $rf_l + $rf_room + 3.0) + 1.2}]
 rect metal4 0 $vdd_y $cell_x1 [expr {$vdd_y + 2.0}]
+rect metal3 [expr {$rl1_x - $lp1_w / 2.0}] [expr {$lp1_y0 + 1.0}] \
+            [expr {$rl1_x + $lp1_w / 2.0}] [expr {$vdd_y + 2.0}]
 
-pin RFIN metal3 0 [expr {$row_y + 20}] 1 [expr {$row_y + 21}]
-pin OUT1 metal3 [expr {$m1c_x - 0.5}] [expr {$out_y - 0.4}] [expr {$m1c_x + 0.5}] [expr {$out_y + 0.4}]
-pin LP1  metal3 [expr {$rl1_x - 0.5}] [expr {$vdd_y + 1.0}] [expr {$rl1_x + 0.5}] [expr {$vdd_y + 2.0}]
-set vb1_x [lindex [mim_tops $cb1_unit $cb1_x0] 0]
+pin RFIN metal3 0 [expr {$cin_h / 2.0}] 1 [expr {$cin_h / 2.0 + 1.0}]
+pin OUT1 metal3 $out_x0 $out_y0 $out_x1 $head_y1
+pin LP1  metal3 [expr {$rl1_x - $lp1_w / 2.0}] [expr {$vdd_y + 1.0}] [expr {$rl1_x + $lp1_w / 2.0}] [expr {$vdd_y + 2.0}]
+set vb1_x [lindex [mim_tops $cb1_unit $cb1_x0 left] 0]
 pin VB1  metal4 $vb1_x $vb1_y0 [expr {$vb1_x + 1.0}] $vb1_y1
 pin VBC  metal4 [expr {$vbc_x0 + 2}] $vbc_y0 [expr {$vbc_x0 + 3}] $vbc_y1
 pin VDD  metal4 1 $vdd_y 2 [expr {$vdd_y + 2.0}]
-pin VSS  metal3 [expr {$cb1_x0 + 1}] 1 [expr {$cb1_x0 + 2}] 2
+pin VSS  metal3 $vss_x0 $cb1_h $vss_x1 $vss_y1
 
 # ----------------------------------------------------------------------------
 # Write

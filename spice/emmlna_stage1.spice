@@ -13,17 +13,11 @@ XCin2  G1   RFIN  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCin3  G1   RFIN  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCin4  G1   RFIN  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* VB1 bypass 14.4 pF: 8 x 30 x 30 um. With the 1 kohm feed in the bias block
-* it is a 14 ns RC, and the low feed resistance lets M1's gate settle in
-* start-up, where Cin and the Miller-multiplied Cf (about 17 pF) hang on it.
+* VB1 bypass 3.6 pF: 2 x 30 x 30 um. With the 1 kohm feed in the bias block it
+* is a 3.6 ns RC, whose 44 MHz corner takes 37 dB off the bias block's noise
+* at 3.1 GHz.
 XCb1a  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCb1b  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCb1c  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCb1d  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCb1e  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCb1f  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCb1g  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCb1h  VB1  VSS   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Rg1 about 5 kohm: 100x the source, so its shunt noise stays near 0.05 dB
 * (2 kohm cost 0.15 dB at the hot corners), and with the gate's 17 pF a
@@ -33,16 +27,18 @@ XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.35 l=5
 * ----------------------------------------------------------------------------
 * Cascode pair
 * ----------------------------------------------------------------------------
-* M1 W 280: 56 fingers of 5 um, each copying the bias block's M1R at IREF,
-* so 5.7 mA at tt. More fingers bought under 0.05 dB of NF at the hot corners for
-* 0.7 mW, and a wider M1's gate capacitance costs NF at 5 GHz.
-XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56
-+      ad=40.6 as=42.05 pd=296.24 ps=306.82
+* M1 W 280: 112 fingers of 2.5 um, each pair copying the bias block's M1R at
+* IREF, so 5.7 mA at tt. More width bought under 0.05 dB of NF at the hot corners
+* for 0.7 mW, and a wider M1's gate capacitance costs NF at 5 GHz. Fingers are
+* short and fed from both ends, so the drawn gate stays under 0.9 ohm.
+XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112
++      ad=40.6 as=41.325 pd=312.48 ps=318.06
 
-* M1c W 200: near two thirds of M1, enough gm that its noise through M1's
-* drain node stays small at 5 GHz, with its drain junction still small on OUT1
-XM1c   OUT1 VBC   D1   VSS  sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40
-+      ad=29 as=30.45 pd=211.6 ps=222.2
+* M1c W 200, 80 fingers of 2.5 um: near two thirds of M1, enough gm that its
+* noise through M1's drain node stays small at 5 GHz, with its drain junction
+* still small on OUT1
+XM1c   OUT1 VBC   D1   VSS  sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=80
++      ad=29 as=29.725 pd=223.2 ps=228.78
 
 * VBC bypass 2.5 pF: M1c's gate must be an RF ground, or M1's Miller factor rises
 XCbca  VBC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25

@@ -58,9 +58,10 @@ XMPC     VBC_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4
 XMCD     VBC_INT  VBC_INT  VBC_S    VSS  sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1
 +        ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-* RC about 10 kohm: M1's drain near 0.35 V. M1's noise at the hot corners
-* falls as its drain rises, and M1c's headroom at ss_cold sets the top.
-XRC      VBC_S    VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=10
+* RC about 14 kohm: M1's drain near 0.43 V at tt and 0.35 V at ss_hot, where
+* M1's current is highest. M1's noise at the hot corners falls as its drain
+* rises, and M1c's headroom under the swing at ss_cold sets the top.
+XRC      VBC_S    VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=15
 
 * ----------------------------------------------------------------------------
 * VBN and VBNC, buffer sink

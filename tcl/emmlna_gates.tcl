@@ -19,14 +19,15 @@ namespace eval emmlna::gates {
     variable interleave_l   0.26
 
     # Devices whose stage script joins both ends of every finger by a poly
-    # bar with licons of its own: cell, gate net, and licons per finger,
-    # counted in the stage's script (generator pads and bar licons together).
+    # bar: cell, gate net, the licons on that gate and its fingers, counted
+    # on the written GDS (generator pads and bar licons together)
     variable barred {
-        emmlna_stage1  G1    4.25
-        emmlna_stage1  VBC   4.25
-        emmlna_stage2  G3    4.25
-        emmlna_stage2  G4    4.25
-        emmlna_buffer  G5    4.25
+        emmlna_stage1  G1    695         112
+        emmlna_stage1  VBC   384         80
+        emmlna_stage2  G3    212         56
+        emmlna_stage2  G4    68          18
+        emmlna_buffer  G5    160         80
+        emmlna_buffer  VBNC  80          40
     }
 }
 
@@ -52,9 +53,9 @@ proc emmlna::gates::finger_resistance {w l ends contacts} {
 proc emmlna::gates::gate_contacts {cell gate nf l} {
     variable barred
     variable interleave_l
-    foreach {name net contacts} $barred {
+    foreach {name net licons fingers} $barred {
         if {[string equal -nocase $name $cell] && [string equal -nocase $net $gate]} {
-            return [list 2 $contacts]
+            return [list 2 [expr {double($licons) / $fingers}]]
         }
     }
     if {$nf > 1 && $l < $interleave_l} {

@@ -6,7 +6,7 @@
 .include emmlna_core.spice
 
 * coil values, also read by the benches
-.param l_g   = 2.0n
+.param l_g   = 2n
 .param l_p1  = 4n
 .param l_s12 = 1n
 .param l_p2  = 3n

@@ -23,10 +23,10 @@ run_post [info script] {
     lassign [add_gate_resistors $netlist] cells resistors
     write_file [file join $dir cells_rg.spice] $cells
 
-    # gate resistance of each cell's devices, largest first
-    set report {}
-    foreach entry [lsort -index 2 -real -decreasing $resistors] {
-        lappend report [format "%-16s %-12s %10.4f" {*}$entry]
+    # gate resistance of each gate net, its instances in parallel
+    set report [list [format "%-16s %-12s %10s %9s" cell gate ohms instances]]
+    foreach entry [gate_summary $resistors] {
+        lappend report [format "%-16s %-12s %10.4f %9d" {*}$entry]
     }
     write_file [file join $dir gates.txt] "[join $report \n]\n"
 

@@ -7,7 +7,7 @@ package require emmlna::measure
 package provide emmlna::gates 1.0
 
 namespace eval emmlna::gates {
-    namespace export finger_resistance gate_contacts add_gate_resistors
+    namespace export finger_resistance gate_contacts add_gate_resistors gate_summary
     namespace import ::emmlna::measure::fail ::emmlna::measure::is_number
 
     # poly sheet and poly contact, from the kit's Magic technology file
@@ -82,7 +82,7 @@ proc emmlna::gates::parameter {fields name default device} {
 
 # The netlist with a resistor in series with every MOS instance's gate, of
 # that device's finger resistance over its finger count. Returns the new
-# netlist and a list of {cell device ohms}.
+# netlist and a list of {cell device gate ohms}.
 proc emmlna::gates::add_gate_resistors {netlist} {
     # continuation lines joined to their device line
     set lines {}
@@ -125,10 +125,31 @@ proc emmlna::gates::add_gate_resistors {netlist} {
         set inner "rg_$device"
         lappend result [join [list $device $drain $inner $source $body {*}[lrange $fields 5 end]] " "]
         lappend result "Rrg_$device $gate $inner [format %.6g $ohms]"
-        lappend resistors [list $cell $device $ohms]
+        lappend resistors [list $cell $device $gate $ohms]
     }
     if {[llength $resistors] == 0} {
         fail "the netlist holds no MOS instance"
     }
     return [list [join $result \n] $resistors]
+}
+
+# Gate resistance of each gate net of each cell, its instances in parallel:
+# a list of {cell gate ohms instances}, largest first
+proc emmlna::gates::gate_summary {resistors} {
+    set conductance [dict create]
+    set count [dict create]
+    foreach entry $resistors {
+        lassign $entry cell device gate ohms
+        set key [list $cell [string toupper $gate]]
+        if {![dict exists $conductance $key]} {
+            dict set conductance $key 0.0
+        }
+        dict set conductance $key [expr {[dict get $conductance $key] + 1.0 / $ohms}]
+        dict incr count $key
+    }
+    set summary {}
+    dict for {key total} $conductance {
+        lappend summary [list {*}$key [expr {1.0 / $total}] [dict get $count $key]]
+    }
+    return [lsort -index 2 -real -decreasing $summary]
 }

@@ -102,11 +102,24 @@ X7 D G VSS VSS sky130_fd_pr__pfet_01v8 ad=0.8 w=5 l=0.15
 
 test gates-netlist-values {each MOS gets its finger resistance over its fingers} -body {
     lassign [add_gate_resistors $netlist] text resistors
-    lassign [lindex $resistors 0] cell_a device_a ohms_a
-    lassign [lindex $resistors 1] cell_b device_b ohms_b
-    list $cell_a $device_a [near $ohms_a [expr {(48.2 * 5 / 0.45 + 152) / 4}] 1e-9] \
-         $cell_b $device_b [near $ohms_b [expr {48.2 * 5 / 1.8 + 76}] 1e-9]
-} -result {emmlna_bias XMA ok other X7 ok}
+    lassign [lindex $resistors 0] cell_a device_a gate_a ohms_a
+    lassign [lindex $resistors 1] cell_b device_b gate_b ohms_b
+    list $cell_a $device_a $gate_a [near $ohms_a [expr {(48.2 * 5 / 0.45 + 152) / 4}] 1e-9] \
+         $cell_b $device_b $gate_b [near $ohms_b [expr {48.2 * 5 / 1.8 + 76}] 1e-9]
+} -result {emmlna_bias XMA B ok other X7 G ok}
+
+# An extracted device comes as one instance a finger: four fingers of one
+# gate give a quarter of a finger's resistance, and the larger net comes first.
+test gates-summary {fingers of one gate net add in parallel} -body {
+    set resistors {
+        {stage X1 g1 100.0} {stage X2 G1 100.0} {stage X3 g1 100.0} {stage X4 g1 100.0}
+        {stage X5 vbc 60.0}
+    }
+    lmap entry [gate_summary $resistors] {
+        lassign $entry cell gate ohms count
+        list $cell $gate [near $ohms [expr {$gate eq "G1" ? 25.0 : 60.0}] 1e-9] $count
+    }
+} -result {{stage VBC ok 1} {stage G1 ok 4}}
 
 test gates-netlist-text {the gate moves behind a series resistor} -body {
     lassign [add_gate_resistors $netlist] text

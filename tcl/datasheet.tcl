@@ -365,7 +365,7 @@ proc datasheet::corner_names {config} {
 }
 
 # Every [[spec]] row of one configuration with its figures and status
-proc datasheet::config_rows {runs name config} {
+proc datasheet::config_rows {runs name config pending} {
     variable typical
     set folder [file join $runs $name spec]
     set values [read_values [file join $folder values.csv]]
@@ -383,7 +383,13 @@ proc datasheet::config_rows {runs name config} {
         if {![dict exists $table $label]} {
             fail "[file join $folder table.md]: no row '$label' ($row)"
         }
-        set word [status_word [dict get $table $label status] "$where in [file join $folder table.md]"]
+
+        # a row of a part not built yet has no figure, and stands in pending
+        set status [dict get $table $label status]
+        if {$status eq "not measured" && [not_built $pending "$name:spec:$row"]} {
+            continue
+        }
+        set word [status_word $status "$where in [file join $folder table.md]"]
         if {![dict exists $values $row]} {
             fail "[file join $folder values.csv]: row $row has no figure"
         }
@@ -397,9 +403,10 @@ proc datasheet::config_rows {runs name config} {
                           [lindex $entry 0], not at a sample"
                 }
             }
-            if {[llength $entries] != $samples} {
+            set expected [expr {$samples * ([dict exists $spec corners] ? [llength [dict get $spec corners]] : 1)}]
+            if {[llength $entries] != $expected} {
                 fail "[file join $folder values.csv]: row $row has [llength $entries]\
-                      samples, its row asks for $samples"
+                      samples, its row asks for $expected"
             }
         } else {
             set expected [expr {[dict exists $spec corners] ? [dict get $spec corners] : $corners}]
@@ -663,6 +670,17 @@ proc datasheet::readme_results {path} {
 }
 
 # Pending rows as {key reason}
+# whether the pending list holds key as a part not built yet
+proc datasheet::not_built {pending key} {
+    foreach entry $pending {
+        lassign $entry pattern reason
+        if {[string match $pattern $key] && [string match "not built yet*" $reason]} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc datasheet::read_pending {path} {
     set rows {}
     set number 0
@@ -791,6 +809,7 @@ proc datasheet::listing {items} {
 proc datasheet::gather {options} {
     variable typical
     set root [dict get $options root]
+    set pending [read_pending [file join $root signoff pending]]
     set runs [file join $root [dict get $options runs]]
 
     set data [dict create options $options]
@@ -862,7 +881,7 @@ proc datasheet::gather {options} {
         dict set runs_info $name [dict create file $file config $config report $report \
             report_path $report_path extracted $extracted schematic $schematic \
             kind [config_key $config kind]]
-        lappend rows {*}[config_rows $runs $name $config]
+        lappend rows {*}[config_rows $runs $name $config $pending]
     }
     dict set data runs $runs_info
     dict set data rows $rows
@@ -878,7 +897,7 @@ proc datasheet::gather {options} {
     dict set data crossings [read_crossings [file join $root doc crossings.rst]]
     dict set data mismatch [notes_section [file join $root doc design_notes.rst] Mismatch]
     dict set data readme [readme_results [file join $root README.md]]
-    dict set data pending [read_pending [file join $root signoff pending]]
+    dict set data pending $pending
 
     set faults {}
     foreach entry $configs {

@@ -150,6 +150,27 @@ test table-not-measured {a row that the sign-off could not measure fails} -body 
     failure {generate $copy}
 } -match glob -result {demo row nf in *table.md has no figure (status 'not measured')}
 
+test table-not-built {a row of a part not built yet stands in pending with no figure} -body {
+    set copy [project]
+    edit [file join $copy runs demo spec table.md] \
+        "| 3.5 | 5.25 | missed on the schematic |" "|  |  | not measured |"
+    edit [file join $copy signoff pending] "made-up reason: the noise figure misses at ff_cold" \
+        "not built yet: made-up reason"
+    generate $copy
+    set text [read_back [file join $copy doc datasheet.md]]
+    list [string match "*| demo:spec:nf | not built yet: made-up reason *| none *|*" $text] \
+         [string match "*| Noise figure, 3.1 to 5 GHz *" $text]
+} -result {1 0}
+
+test values-samples-corners {a mismatch row at two corners needs its samples at both} -body {
+    set copy [project]
+    set limits [file join $copy signoff demo.limits.toml]
+    set digest [sha2::sha256 -hex -filename $limits]
+    edit $limits "samples = 3" "samples = 3\ncorners = \[\"tt\", \"ff_cold\"\]"
+    edit [file join $copy runs demo report.json] $digest [sha2::sha256 -hex -filename $limits]
+    failure {generate $copy}
+} -match glob -result {*values.csv: row gain_mismatch has 3 samples, its row asks for 6}
+
 # ----------------------------------------------------------------------------
 # Model bench and records
 # ----------------------------------------------------------------------------

@@ -30,7 +30,7 @@ XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.35 l=5
 * M1 W 280: 112 fingers of 2.5 um, each pair copying the bias block's M1R at
 * IREF, so 5.7 mA at tt. More width bought under 0.05 dB of NF at the hot corners
 * for 0.7 mW, and a wider M1's gate capacitance costs NF at 5 GHz. Fingers are
-* short and fed from both ends, so the drawn gate stays under 0.9 ohm.
+* short and fed from both ends, so the drawn gate stays within 1 ohm.
 XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112
 +      ad=40.6 as=41.325 pd=312.48 ps=318.06
 
@@ -56,7 +56,7 @@ XRf    OUT1 FB    VSS  sky130_fd_pr__res_high_po w=2.85 l=5.5
 
 * Cf 1 pF: DC block only, 51 ohm at 3.1 GHz against Rf's 800. Stage 1's DC
 * gain multiplies it on the gate during start-up, so it is kept small.
-* Bottom plate on the gate side.
-XCf    FB   G1    sky130_fd_pr__cap_mim_m3_1 w=25 l=20
+* Bottom plate on the Rf side, to keep its substrate capacitance off the gate.
+XCf    G1   FB    sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 
 .ends emmlna_stage1

@@ -22,7 +22,7 @@ namespace eval emmlna::gates {
     # bar: cell, gate net, the licons on that gate and its fingers, counted
     # on the written GDS (generator pads and bar licons together)
     variable barred {
-        emmlna_stage1  G1    695         112
+        emmlna_stage1  G1    380         112
         emmlna_stage1  VBC   384         80
         emmlna_stage2  G3    212         56
         emmlna_stage2  G4    68          18

@@ -8,10 +8,13 @@ emmlna design notes
 Each design failure met while building emmlna is kept here with its cause and
 its fix. Sections 2 to 6 cover the first cut, whose figures come from the
 schematic with estimated wire loads. Sections 7 to 9 cover closing the corners
-and drawing the three signal stages, section 10 the planted faults and
-section 11 the real-number model. Every figure names the run that made it
-and its netlist: "schematic" for the SPICE netlists (since the stages were
-drawn, without estimated wire loads), "extracted" for the chain with the three
+and drawing the three signal stages, section 10 the planted faults,
+section 11 the real-number model and section 12 the margin work of the third
+release (gate resistance, the noise figure at the hot corners, current paths).
+Sections 2 to 11 keep the figures of their own releases. Every figure names
+the run that made it and its netlist: "schematic" for the SPICE netlists (the
+drawn stages' without estimated wire loads, the bias block's with them),
+"extracted" for the chain with the three
 drawn stages extracted, where only the bias block stays a schematic. Figures
 named with a signoff run or bench come from ``signoff run`` or ``signoff sim``.
 The others come from scratch benches and are marked so.
@@ -514,8 +517,10 @@ error in dB by Nelder and Mead from the 3 dB points, restarted four times
 from its own result. The noise figure is the transistors' at 4 GHz from the
 same bench's .noise run, and P1DB_DBM is the 1 dB point of the p1db bench's
 deck run inside the model bench. The model's noise is white, so it gives the
-noise figure at 4 GHz everywhere and reads low at 5 GHz, where the
-transistors' is highest (3.44 dB against 3.16 dB at tt). The limiter is
+noise figure at 4 GHz everywhere and reads low where the transistors'
+noise figure peaks. In that release the peak lay at 5 GHz at tt (3.44 dB
+against 3.16 dB) but at 3.1 GHz at ff_hot. In the third release it lies at
+5 GHz at every locked corner (section 12). The limiter is
 symmetric, while the transistors clip first on the negative half-cycle at the
 sink's ceiling, so the model holds no even-order distortion. A tanh limiter's
 IIP3 lies 8.96 dB above its 1 dB point.
@@ -611,3 +616,179 @@ add this delay.
 - With the fit window taken under S21's peak, the Lp2 fault's resonance left
   no point above 4 GHz in the window and the bench stopped. The window is now
   taken under S21 at 4 GHz, which holds the band centre in every case.
+
+12 Margin at the worst corner
+=============================
+
+The second release met NF at ff_hot by 0.02 dB on a netlist with no gate
+resistance, and 40 to 53 of 100 mismatch samples there missed the limit. The
+third release redraws every RF device for a low gate resistance, raises stage
+1's current at the hot corners, and draws the current paths to the kit's
+ratings. Figures marked extracted come from ``signoff sim`` or ``signoff run``
+on ``signoff/emmlna.toml`` with the three stages extracted and the bias block
+a schematic.
+
+12.1 Gate resistance
+--------------------
+
+Every RF device now has fingers of 2.5 um, twice as many as before, and the
+stage scripts draw a poly bar across each end of the fingers with licons of
+their own, so every finger is fed from both ends. The resistance of one finger
+is R_sh W / (12 L) plus 152 ohm over its licons (R_sh 48.2 ohm per square,
+from the kit's Magic technology file), and a device has that over its finger
+count. The licons were counted on the written GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 10 12 14 36
+
+   * - Device
+     - Fingers
+     - L (um)
+     - Licons
+     - Gate (ohm)
+     - Before
+   * - M1
+     - 112 of 2.5 um
+     - 0.15
+     - 380
+     - 0.998
+     - 13 ohm (56 of 5 um, one end)
+   * - M1c
+     - 80 of 2.5 um
+     - 0.15
+     - 384
+     - 1.23
+     - 17
+   * - M3
+     - 56 of 2.5 um
+     - 0.15
+     - 212
+     - 1.91
+     - 27
+   * - M4
+     - 18 of 2.5 um
+     - 0.15
+     - 68
+     - 5.95
+     - 83
+   * - M5
+     - 80 of 2.5 um
+     - 0.15
+     - 160
+     - 1.79
+     - 17
+   * - M6c
+     - 40 of 5 um
+     - 0.15
+     - 80
+     - 5.25
+     - 17
+   * - M6
+     - 40 of 10 um
+     - 0.3
+     - 80
+     - 5.25
+     - unchanged (the generator feeds both ends at L 0.3)
+
+The formula leaves out the metal over the bars, about 0.33 ohm on M1 and
+0.55 ohm on M3 by hand estimate. The rg bench (bench/rg.tcl) puts each
+finger's resistance in series with its gate in the sign-off's own netlist and
+runs the sp bench's deck. It adds RG_ADD dB to the NF at ss_hot (RG_RUN).
+
+The bars cost capacitance that the sign-off does see. Stage 1's first redraw
+raised G1's capacitance to VSS from 39 to 68 fF and D1 to G1 from 6 to 15 fF,
+and cost 0.6 dB of NF at ss_hot against its schematic, where the old layout
+cost 0.2 dB (``signoff sim signoff/emmlna_stage1.toml sp``). Removing groups
+of its extracted capacitors in scratch copies of that run gave -0.26 dB for
+G1 to VSS, -0.13 dB for D1 to G1 and -0.20 dB for Cin's bottom plate on RFIN,
+and nothing measurable for OUT1 or FB. The second redraw puts M1 in two rows
+that share a middle bar (81 um of bar in place of 108), feeds G1 from Cin's
+top plate with no riser, and turns Cf round so that its bottom plate sits on
+FB. G1 to VSS fell to 43 fF and the stage-1 NF at ss_hot from 4.70 to
+4.61 dB. D1 to G1 stays at 13 fF, because every drain stripe now meets a bar
+at both ends. Stage 2's bars added 30 fF to its input and took 0.5 dB off S21
+at tt, and the buffer's about 20 fF on G5.
+
+12.2 Finger width and the model's bins
+--------------------------------------
+
+The kit's nfet_01v8 models are binned by finger width, and 5 um lies on the
+edge between two bins. With the same current and total width, M1 in fingers
+of 2.5 um has 10% more gm than in fingers of 5 um at ff_hot (56.3 against
+51.4 mS at 5.5 mA, diag bench, schematic), and the chain's NF at ff_hot fell
+from 4.99 to 4.39 dB with stage 1's fingers alone changed (sp bench,
+schematic). This gain comes from the kit's bins and may not be seen on
+silicon to the same extent. The replicas in the bias block (M1R, MMN, M3R,
+M4R) follow the new finger width as two fingers each, so every copy ratio is
+kept.
+
+12.3 Stage 1's reference
+------------------------
+
+Current at tt cannot buy the noise margin, since power is bounded there, so
+stage 1's reference now rises with temperature and falls with res_high_po. The
+VB1 diode (M1B, two M1 fingers) carries the current of a PTAT core times 9 and
+two master units, and the IREF pin keeps the master of every other branch.
+Four attempts led there:
+
+1. A constant-gm core in strong inversion (one M1 finger against four, with
+   1.8 kohm under the four) held gm1 near its tt value at ff_hot (55.5 against
+   55.9 mS) and so bought nothing there, while M1 fell 13% at ss_cold (diag
+   bench, schematic).
+2. A weak-inversion core at 2.5 uA with a 1:36 output mirror gave M1 +18% at
+   ff_hot and +30% at ss_hot, but the supply current settled in 1944 ns at
+   ss_cold against the 1000 ns limit (startup bench, schematic). The output
+   mirror's 2.6 pF of gate hung on the core's 2.5 uA.
+3. The core at 8 uA (MA W 80 L 0.5 against four, RCG 6.2 kohm) with a unit
+   mirror and a 1:9 output settled in 877 ns at ss_cold, and in 727 ns with
+   the injection from the master raised to about 4 uA (MPI W 4 L 1).
+4. Two more output units gave M1 another 20% at every corner. NF at ff_hot
+   fell by 0.08 dB but rose at ss_hot (4.99 against 4.96 dB, extracted),
+   where M1 had run out of headroom, and supply power at tt reached 25.0 mW.
+   The core was kept at nine units, and RC went from 10 to 14 kohm instead,
+   which lifts M1's drain by 90 mV and brought NF at ss_hot from 4.96 to
+   4.83 dB (sp bench, extracted, first stage-1 redraw).
+
+M1 carries 5.57, 6.52, 6.94, 4.81 and 6.02 mA at tt, ff_hot, ss_hot,
+ss_cold and ff_cold (diag bench, schematic). Raising stage 2's current by 15%
+as well gave only -0.05 dB at ff_hot (schematic) and was not taken. The core
+holds no second state while IREF flows, because the master's injection keeps
+it out of the off state, and it is off with IREF absent. Its start-up is
+shown by the startup rows.
+
+12.4 Match and feedback resistor
+--------------------------------
+
+The drawn input's capacitance pulls the match down in frequency, and NF peaks
+at 5 GHz at every locked corner, so Lg is back at 2 nH. Rf and Lg trade NF at
+ss_hot against S11 at ss_cold, whose worst point is the low band edge with
+the input capacitive (49.5 - j45 ohm at 3.1 GHz). The sp bench on the extracted
+chain (second stage-1 redraw) gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Variant
+     - NF, ss_hot (dB)
+     - NF, ff_hot (dB)
+     - S11, ss_cold (dB)
+   * - Rf 800 ohm, Lg 2.0 nH (release)
+     - 4.73
+     - 4.39
+     - -7.67
+   * - Rf 800 ohm, Lg 2.2 nH
+     - 4.82
+     - 4.49
+     - -8.35
+   * - Rf 800 ohm, Lg 2.4 nH
+     - 4.95
+     - 4.62
+     - -9.12
+
+Rf at 1.04 kohm (first stage-1 redraw, Lg 2 nH) took 0.24 dB off NF at ss_hot
+and left S11 at -6.48 dB at ss_cold. The release keeps NF ahead of the
+match, so S11 misses the design aim of -8 dB at ss_cold by 0.33 dB and meets
+the specification's -7 dB. The S11 stretch row (-10 dB) would need Lg near
+2.6 nH and cost about 0.3 dB of NF at ss_hot, so it was not pursued.

@@ -11,7 +11,9 @@ kept with its failing case, its severity, the fix that was designed in, and the 
 or run that covers it. A second reading of the plan and the specification added the
 cases marked S. The status column says whether the covering run exists in this
 release, and what it showed where it was run. Section 3 holds the review of the
-first cut.
+first cut and section 4 the review of the second release. The figures of
+sections 2 and 3 are those of their own releases, and section 4 gives the
+present ones.
 
 2 Findings
 ==========
@@ -47,8 +49,9 @@ The table lists every finding with the run that covers it.
        bias RC lies between 10 and 25 ns (VB1: 1 kohm into 14.4 pF, the
        others 6 kohm into 2.5 pF).
      - sp bench s11, rollett_k and stability_mu rows at every corner. Run: S11
-       -7.65 dB at ff_hot, K at least 15.6, mu at least 1.049 (extracted). A
-       removed bypass as a planted fault is not built yet.
+       -7.65 dB at ff_hot, K at least 15.6, mu at least 1.049 (extracted). The
+       VBC bypass left undrawn is a planted fault of stage 1's layout script,
+       caught by LVS (F9).
    * - R3
      - Swings were budgeted with the wrong corner's gain, OUT2 too low for M4 at
        -24 dBm, and the follower's sink ceiling ignored.

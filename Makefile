@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 IVERILOG := iverilog -g2012
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps sim p1db pulse tone startup loop diag layout pex layout-plots crossings mismatch \
+.PHONY: all deps sim p1db pulse tone startup loop rg diag layout pex layout-plots crossings mismatch \
         plots-corners p1db-settled blocker \
         model model-records model-pulse test unit signoff datasheet clean
 
@@ -50,6 +50,11 @@ startup: deps
 
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# sp bench with the drawn gates' resistance
+rg: deps layout
+	signoff sim $(CONFIG) rg --corner $(CORNER)
+	cat $(call SIMDIR,rg)/gates.txt
 
 # device operating points and noise shares, on the schematic
 diag: deps

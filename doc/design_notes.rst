@@ -792,3 +792,161 @@ and left S11 at -6.48 dB at ss_cold. The release keeps NF ahead of the
 match, so S11 misses the design aim of -8 dB at ss_cold by 0.33 dB and meets
 the specification's -7 dB. The S11 stretch row (-10 dB) would need Lg near
 2.6 nH and cost about 0.3 dB of NF at ss_hot, so it was not pursued.
+
+12.5 Mismatch at the worst corners
+----------------------------------
+
+MISMATCH_TEXT
+
+12.6 Current paths
+------------------
+
+Every DC path that carries more than 1 mA was drawn to the kit's technology
+LEF ratings at Tj 90 C (met1 and met2 2.8 mA per um, met3 6.8 mA per um, via1
+0.29 mA, via2 0.48 mA and mcon 0.36 mA a cut), for 10 mA in stage 1, 3 mA in
+stage 2 and 7 mA in the buffer. The table gives each path's current at ff_cold
+(diag bench, schematic: M1 6.02 mA, stage 2 1.48 mA, M6 5.35 mA), its
+narrowest metal and cuts as counted on the GDS, and the margin to the rating
+at ff_cold. M1's highest current is 6.94 mA, at ss_hot. No path carries DC
+current in li.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 30 29
+
+   * - Path
+     - At ff_cold
+     - Narrowest metal and cuts (rating)
+     - Margin at ff_cold
+   * - Stage 1: LP1 pin and riser
+     - 6.0 mA
+     - met3 3.0 um (20.4 mA)
+     - 3.4 x
+   * - Stage 1: RL1, each head
+     - 6.0 mA
+     - met1 and met2 head 5.69 um (15.9 mA), 96 mcon, 102 via1, 70 via2
+       (34.6, 29.6, 33.6 mA)
+     - 2.6 x
+   * - Stage 1: OUT1 strap
+     - 3.0 mA along it
+     - met2 and met3 3.07 um (8.6 and 20.9 mA), 164 via2
+     - 2.9 x
+   * - Stage 1: M1c drain and source columns
+     - 1.0 mA each of 6
+     - met2 1.1 um (3.08 mA)
+     - 3.1 x
+   * - Stage 1: D1 strap
+     - 1.4 mA along it
+     - met2 and met3 2.4 um (6.7 and 16.3 mA), 675 via2
+     - 4.8 x
+   * - Stage 1: M1's source and drain bands
+     - 0.64 mA
+     - met2 0.6 um (1.68 mA); each stripe 0.11 mA through 2 mcon and 1 via1
+     - 2.6 x
+   * - Stage 1: M1's column landings, VSS and D1 columns
+     - 1.0 and 2.0 mA
+     - 6 via2 (2.88 mA) on each landing, met3 0.8 um (5.4 mA) columns
+     - 2.7 x
+   * - Stage 1: VSS strap and pin
+     - 6.0 mA
+     - met3 3.0 um (20.4 mA), 834 via2
+     - 3.4 x
+   * - Stage 2: VDD strap to M3's sources, OUT2 strap, M4's sources to VSS
+     - 1.5 mA
+     - met2 4.1, 3.0 and 4.1 um (11.5, 8.4, 11.5 mA), 87 via1 on M3's
+       stripes, 30 on M4's
+     - 5.7 x
+   * - Stage 2: M3's drain plates to OUT2
+     - 0.64 mA a side
+     - met2 1.1 um (3.08 mA)
+     - 4.8 x
+   * - Buffer: VDD plate to M5's drains
+     - 5.4 mA
+     - met3 band 1.0 um on each side (6.8 mA), 80 via1, 76 via2
+     - 2.5 x
+   * - Buffer: M5's sources to M6c's drains (S5)
+     - 5.4 mA
+     - met3 band 1.0 um on each side, met1 stripes 0.23 um at 0.27 mA
+       (0.64 mA), 3 via1 a stripe
+     - 2.4 x
+   * - Buffer: M6c to M6 (D6), M6's sources to VSS
+     - 5.4 mA
+     - met1 stripes 0.23 um at 0.27 mA (0.64 mA), 126 via1 and 360 via2 to
+       the VSS strap (met3 24 um)
+     - 2.4 x
+
+12.7 Out of band
+----------------
+
+S21 stays near its in-band value outside the band, so interferers at
+2.4 GHz and in the 5.15 to 5.85 GHz band see full gain. The sp bench prints
+S21 at 2.44 and 5.5 GHz (signoff run, extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 2.44 GHz
+     - 4 GHz
+     - 5.5 GHz
+     - Upper -3 dB edge
+   * - tt
+     - 16.7 dB
+     - 17.5 dB
+     - 17.1 dB
+     - 6.52 GHz
+   * - ss_hot
+     - 14.3 dB
+     - 15.0 dB
+     - 14.7 dB
+     - 6.61 GHz
+   * - ss_cold
+     - 17.4 dB
+     - 17.8 dB
+     - 16.4 dB
+     - 6.11 GHz
+   * - ff_cold
+     - 16.1 dB
+     - 17.4 dB
+     - 18.0 dB
+     - 7.14 GHz
+   * - ff_hot
+     - 14.4 dB
+     - 15.4 dB
+     - 15.5 dB
+     - 6.79 GHz
+
+BLOCKER_TEXT
+
+12.8 Bias feeds
+---------------
+
+Each bias feed is a res_high_po from the bias block into a MIM bypass in the
+stage, and must keep the bias block's noise out of the band and settle within
+the 500 ns wake-up budget of the power-down pin. VB1's 1 kohm into 3.6 pF has
+its corner at 44 MHz, 37 dB under the bias block's noise at 3.1 GHz, and a
+3.6 ns time constant. VBC, VB2, VBN and VBNC have about 6 kohm into 2.5 pF, a
+corner near 11 MHz (49 dB at 3.1 GHz) and 15 ns. M1's gate sits behind Rg1
+(5 kohm) on Cin and the Miller-multiplied Cf, which is the slowest node of
+start-up (section 3.3): the supply current settles in 746 ns at ss_cold
+(signoff run, startup bench, extracted).
+
+12.9 Drawing failures
+---------------------
+
+- Extra licons between the generator's own gate contacts would leave npc
+  notches of 0.11 um against the 0.27 um rule, so the bars' licons sit in rows
+  outside the generator's.
+- mcon needs 0.19 um of spacing where licon needs 0.17 um, so the bars carry
+  an mcon on every second licon row only.
+- The generator's guard rings with contacts on all four sides put overlapping
+  mcons and thin metal1 at the corners. The rings keep their top and bottom
+  contacts, and the scripts draw the metal1 up the sides.
+- A one-row MIM bank ends its top-plate metal4 0.395 um inside its edge, so
+  the old joining stubs did not connect (met4.5b). The stubs now start 0.4 um
+  inside the edge.
+- Wide metal1 and metal3 need 0.28 and 0.4 um of spacing, which a bridge
+  between two rings and M5's metal3 bands first broke.
+- A trial extension of Cin's bottom plate came within 1.34 um of Cf's top
+  plate (capm.11) and bought nothing for G1, so it was removed.

@@ -253,3 +253,149 @@ three drawn stages extracted.
        ``make model`` writes the same fit as a generated header for users.
      - model_s21 row of ``signoff run signoff/emmlna.toml``, every corner.
        Design notes 11.
+
+4 Review of the second release
+==============================
+
+The second release was run as a new user would run it, then beyond its own
+runs: 100 mismatch samples at ff_hot and ss_hot on two seed sets, the schematic
+with a series gate resistance on M1 and with other values of Lg, and the three
+stage layouts read against the kit's rules and current ratings. The plan's
+next steps were then read by one more reviewer (P and p). The table lists each
+finding with the run that covers it in this release. Figures marked extracted
+come from ``signoff run signoff/emmlna.toml`` (three stages extracted, bias
+block a schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, status
+   * - G1
+     - NF at ff_hot under mismatch: 40 and 53 of 100 samples over 5 dB on two
+       seed sets; the locked mismatch row ran at tt only.
+     - serious
+     - nf_mismatch locked at tt and ff_hot. NF budgeted at the hot corners:
+       fingers of 2.5 um, stage 1's reference from a PTAT core, M1's drain
+       raised (design notes 12).
+     - nf_mismatch row: 4.66 dB worst of the 10 samples at ff_hot
+       (extracted). ``make mismatch CORNER=ff_hot``: MISMATCH_SUMMARY
+       (design notes 12.5).
+   * - G2
+     - Every RF finger was contacted at one end; M1's gate near 13 ohm, which
+       the models (rgatemod 0) and the capacitance-only extraction do not see.
+     - serious
+     - RF devices redrawn with 2.5 um fingers and a poly bar with licons
+       across both ends (M1 1.0 ohm, M1c 1.2, M3 1.9, M4 6.0, M5 1.8). The
+       rg bench adds each finger's resistance to the sign-off's netlist; the
+       gap in the sign-off stands in pending as a 'tool:' row.
+     - rg bench rows rg_nf and rg_s21: NF 4.82 dB at ss_hot, 4.48 dB at
+       ff_hot (extracted); tests/gates.test holds the formula's known
+       answers.
+   * - G3
+     - The input resonated near 5.2 GHz behind Lg, so S11 read -6.70 dB at
+       ff_hot on the schematic and -6.92 dB at one crossing.
+     - serious
+     - The drawn input's larger capacitance now pulls the match down, so Lg
+       stays at 2 nH. A larger Lg centres S11 better but costs NF at ss_hot
+       (design notes 12.4).
+     - s11 row: -7.67 dB at ss_cold (extracted), which misses the design aim
+       of -8 dB; ``make crossings``: CROSSING_S11.
+   * - G4
+     - Current paths over the kit's ratings in stage 1 (RL1's heads, the D1
+       strap, OUT1's riser).
+     - serious
+     - Every path over 1 mA sized for 10 mA in stage 1, 3 mA in stage 2 and
+       7 mA in the buffer, with 1.5 times margin aimed at.
+     - Path table in the design notes, 12.6; DRC and LVS of each stage
+       (signoff run, kind analog).
+   * - G5
+     - Stage 1's VSS was a small pin far from M1; the buffer's rings reached
+       VSS through li.
+     - serious
+     - Wide VSS straps beside the sources carry the pins; every ring is tied
+       by metal1.
+     - nf and s21 rows on the extracted stages; LVS of each stage.
+   * - G6
+     - The 14.4 pF VB1 bypass bought nothing and took 46% of stage 1.
+     - minor
+     - Cut to 3.6 pF, stage 1 from 17,485 to 11,904 um2. The bias RC rule is
+       now noise attenuation at 3.1 GHz and settling within the wake budget.
+     - startup and nf rows: settles in 746 ns at ss_cold (extracted); the
+       feeds' attenuation is in the design notes, 12.8.
+   * - G7
+     - The diag bench reported noise shares at 5 GHz only, while NF at ff_hot
+       peaked at 3.1 GHz.
+     - minor
+     - The diag bench takes the shares where each corner's NF peaks.
+     - tests/post.test cases with the peak at 4 and at 3.1 GHz. NF now peaks
+       at 5 GHz at every locked corner (sp bench, extracted).
+   * - G8
+     - No figure said how out-of-band interferers are amplified.
+     - minor
+     - The sp bench prints S21 at 2.44 and 5.5 GHz; the blocker sweep runs a
+       -20 dBm interferer at 2.4 GHz beside the 4 GHz tone.
+     - Design notes 12.7: S21 14.3 to 17.4 dB at 2.44 GHz and 14.7 to 18.0 dB
+       at 5.5 GHz over the corners (extracted); ``make blocker``.
+   * - G9
+     - The model's gain is fitted at 4 GHz, the point that model_s21 judges,
+       and its noise is white at the 4 GHz figure.
+     - minor
+     - Fit over the whole curve and noise over the band.
+     - Not built yet: comes with the model's two modes in the next step.
+   * - G10
+     - Every bench has ideal supplies and the IP has no decoupling.
+     - serious
+     - Package network in every bench, damped on-chip decoupling.
+     - Not built yet: comes with the drawn macro (emmlna_core in pending).
+   * - P1
+     - The NF target at ff_hot needed 0.35 to 0.45 dB that current at tt could
+       not buy.
+     - serious
+     - Stage 1's current rises at the hot corners only (PTAT core), power at
+       tt stays 22.0 mW.
+     - nf_mismatch at ff_hot and the rg bench, as G1 and G2.
+   * - P2
+     - The gate-resistance budget did not add up with one licon a finger end.
+     - serious
+     - Fingers of 2.5 um and extra licon rows on the bars; the replicas follow
+       the new finger width as two fingers each.
+     - rg bench; the bias currents at every corner (diag bench, design notes
+       12.3).
+   * - P3
+     - A fault in the bias schematic stops being simulated once the bias
+       block is drawn.
+     - serious
+     - The bias fault moves into the bias block's layout script too.
+     - Not built yet: comes with the drawn bias block.
+   * - P4
+     - A microsecond of 4 GHz tone at a 1 ps step does not fit CI.
+     - serious
+     - The wake bench at a 10 ps step, ending 600 ns after PD falls.
+     - Not built yet: comes with the power-down pin.
+   * - P5
+     - The decoupling and the bond wire form a tank inside the band.
+     - serious
+     - Damped decoupling, start-up bench with the package network.
+     - Not built yet: comes with the drawn macro.
+   * - p1
+     - A 3.6 pF VB1 bypass with 1 kohm is a 3.6 ns RC, against the 10 to 25 ns
+       rule.
+     - minor
+     - Rule restated as noise attenuation at 3.1 GHz and settling.
+     - Design notes 12.8: 37 dB at 3.1 GHz for VB1.
+   * - p2
+     - P1dB in high-gain mode would miss -24 dBm at ss_cold.
+     - minor
+     - hg_p1db locked; printed as unmet after three attempts if so shown.
+     - Not built yet: hg_p1db stands in pending. P1dB in normal mode is now
+       -22.2 dBm at ss_cold (extracted), 1 dB better than before.
+   * - p3
+     - The high-gain mode moves OUT1's load and the input match.
+     - minor
+     - hg_s11 and hg_nf budgeted at ff_hot.
+     - Not built yet: comes with the high-gain mode.

@@ -177,7 +177,7 @@ XMLEAK   VB2_INT  VDD      VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=
 * PTAT core
 * ----------------------------------------------------------------------------
 * MA and MB run in weak inversion, so RCG carries their Vgs difference,
-* n kT/q ln 8, and the core's current rises with temperature and falls with
+* n kT/q ln 4, and the core's current rises with temperature and falls with
 * res_high_po. Most of M1's reference comes from here, so stage 1 gains
 * current at the hot corners, where its noise figure is worst, and keeps its
 * current at tt. The injection from the master holds the core out of its off
@@ -200,7 +200,8 @@ XMPA     CG_B     CG_B     VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 XMPB     CG_A     CG_B     VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
 +        ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* MPI W 2 L 2: a few uA from the master, out of the off state
+* MPI W 4 L 1: about 4 uA from the master, which holds the core out of its
+* off state and starts it within the 1 us budget
 XMPI     CG_A     PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 +        ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -27,10 +27,11 @@ XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.35 l=5
 * ----------------------------------------------------------------------------
 * Cascode pair
 * ----------------------------------------------------------------------------
-* M1 W 280: 112 fingers of 2.5 um, each pair copying the bias block's M1R at
-* IREF, so 5.7 mA at tt. More width bought under 0.05 dB of NF at the hot corners
-* for 0.7 mW, and a wider M1's gate capacitance costs NF at 5 GHz. Fingers are
-* short and fed from both ends, so the drawn gate stays within 1 ohm.
+* M1 W 280: 112 fingers of 2.5 um, each pair copying the bias block's M1B, so
+* 5.6 mA at tt and up to 6.9 mA hot. More width bought under 0.05 dB of NF at
+* the hot corners for 0.7 mW, and a wider M1's gate capacitance costs NF at
+* 5 GHz. Fingers are short and fed from both ends, so the drawn gate stays
+* within 1 ohm.
 XM1    D1   G1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112
 +      ad=40.6 as=41.325 pd=312.48 ps=318.06
 
@@ -47,7 +48,7 @@ XCbcb  VBC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * ----------------------------------------------------------------------------
 * Load and feedback
 * ----------------------------------------------------------------------------
-* RL1 about 135 ohm: gain with Lp1 peaking, OUT1 near 1.0 V at tt, 0.74 V at ss_cold
+* RL1 about 135 ohm: gain with Lp1 peaking, OUT1 near 1.04 V at tt, 0.79 V at ff_hot
 XRL1   OUT1 LP1   VSS  sky130_fd_pr__res_high_po w=5.73 l=1.1
 
 * Rf about 800 ohm: its noise share at the hot corners is the largest after

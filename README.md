@@ -32,65 +32,64 @@ Stage 1 and stage 2 each invert and the follower does not, so RFOUT is in phase 
 | VDD   | supply    | 1.62 to 1.98 V |
 | VSS   | supply    | ground and substrate |
 
-Each bias voltage is made by a replica that is one finger of the device it biases, with that device's finger
-width, length and drain voltage: M1 copies IREF 56 times, stage 2 carries 1.5 mA and the buffer's sink 5 mA.
-The VB2 replica loop holds M4's drain at the stage's own output voltage.
+Each bias voltage is made by a replica built of fingers of the device it biases, with that device's
+finger width, length and drain voltage. The IREF pin sets the PMOS master of stage 2, the buffer and the
+cascode bias, so stage 2 carries 1.5 mA and the buffer's sink 5 mA. M1's reference adds the current of a
+PTAT core to a share of the master, so stage 1 carries 5.6 mA at tt and up to 6.9 mA at the hot corners,
+where its noise figure is worst. The VB2 replica loop holds M4's drain at the stage's own output voltage.
 
 ## 2 Results
 
-The table below gives each binding row of the specification at its worst corner, on the schematic and with
-the three stages extracted. The extracted figures come from `signoff run signoff/emmlna.toml`, and the
-schematic figures from `signoff sim signoff/emmlna.toml BENCH --schematic` for each bench, both at the five
-locked corners: tt (1.8 V, 27 C), ss_hot and ff_hot (1.62 V, 85 C, resistors and capacitors low), ss_cold
-(1.62 V, 0 C, high) and ff_cold (1.98 V, 0 C, low). The schematic here has no estimated wire loads, since a
-drawn stage's netlist holds only its devices. The bias block is a schematic in both columns.
+The table below gives each binding row of the specification at its worst corner, from `signoff run
+signoff/emmlna.toml` with the three signal stages extracted (capacitance only) and the bias block a
+schematic with its estimated wire loads, at the five locked corners: tt (1.8 V, 27 C), ss_hot and ff_hot
+(1.62 V, 85 C, resistors and capacitors low), ss_cold (1.62 V, 0 C, high) and ff_cold (1.98 V, 0 C, low).
+The rg column comes from the rg bench of the same run, which puts each drawn finger's distributed gate
+resistance in series with its gate, because the kit's models carry none.
 
-| Row | Limit | Schematic, worst corner | Extracted, worst corner | Bench | Met |
-|-----|-------|-------------------------|-------------------------|-------|-----|
-| NF, 3.1 to 5 GHz | at most 5 dB | 4.85 dB, ff_hot | 4.98 dB, ff_hot | sp | yes |
-| S21, 3.1 to 5 GHz | at least 10 dB | 14.4 dB, ff_hot | 13.9 dB, ff_hot | sp | yes |
-| S11, 3.1 to 5 GHz | at most -7 dB | -6.70 dB, ff_hot | -7.65 dB, ff_hot | sp | yes, extracted |
-| S22, 3.1 to 5 GHz | at most -8 dB | -17.1 dB, ff_cold | -16.4 dB, ff_cold | sp | yes |
-| Input P1dB at 4 GHz | at least -24 dBm | -23.1 dBm, ss_cold | -23.2 dBm, ss_cold | p1db | yes |
-| Rollett K, 0.1 to 15 GHz | above 1 | 10.1, ff_cold | 15.6, ff_cold | sp | yes |
-| mu, 0.1 to 15 GHz | above 1 | 1.044, ff_cold | 1.049, ff_cold | sp | yes |
-| Monocycle peak against S21 at 4 GHz | within 1.5 dB | 1.06 dB, ff_cold | -0.54 dB, ss_cold | pulse | yes |
-| 4 GHz tone gain, whole circuit in transient | at least 10 dB | 15.2 dB, ff_hot | 14.5 dB, ff_hot | tone | yes |
-| Supply current settled to 1% after the ramp | at most 1000 ns | 765 ns, ss_cold | 793 ns, ss_cold | startup | yes |
-| Output with no input after start-up | at most 10 mV peak to peak | under 1e-6 mV | under 1e-6 mV | startup | yes |
-| VB2 replica loop phase margin | at least 45 degrees | 52.1, ss_hot | 52.6, ss_hot | loop | yes |
-| Supply power at tt | at most 24 mW | 23.04 mW | 23.04 mW | startup | yes |
-| S21, 10 mismatch samples at tt | at least 10 dB | 17.2 dB | 17.4 dB | sp | yes |
-| NF, 10 mismatch samples at tt | at most 5 dB | 3.48 dB | 3.58 dB | sp | yes |
-| Model S21 at 4 GHz against the transistors | within 1 dB | not run | 0.36 dB, ss_hot | model | yes |
+| Row | Limit | Extracted, worst corner | With gate resistance (rg bench) | Bench | Met |
+|-----|-------|-------------------------|---------------------------------|-------|-----|
+| NF, 3.1 to 5 GHz | at most 5 dB | 4.73 dB, ss_hot | 4.82 dB, ss_hot | sp | yes |
+| S21, 3.1 to 5 GHz | at least 10 dB | 14.6 dB, ss_hot | 14.6 dB, ss_hot | sp | yes |
+| S11, 3.1 to 5 GHz | at most -7 dB | -7.67 dB, ss_cold | | sp | yes |
+| S22, 3.1 to 5 GHz | at most -8 dB | -15.7 dB, ff_cold | | sp | yes |
+| Input P1dB at 4 GHz | at least -24 dBm | -22.2 dBm, ss_cold | | p1db | yes |
+| Rollett K, 0.1 to 15 GHz | above 1 | 19.7, ff_cold | | sp | yes |
+| mu, 0.1 to 15 GHz | above 1 | 1.047, ff_cold | | sp | yes |
+| Monocycle peak against S21 at 4 GHz | within 1.5 dB | -1.09 dB, ss_cold | | pulse | yes |
+| 4 GHz tone gain, whole circuit in transient | at least 10 dB | 14.9 dB, ss_hot | | tone | yes |
+| Supply current settled to 1% after the ramp | at most 1000 ns | 746 ns, ss_cold | | startup | yes |
+| Output with no input after start-up | at most 10 mV peak to peak | under 1e-6 mV | | startup | yes |
+| VB2 replica loop phase margin | at least 45 degrees | 52.4, ss_hot | | loop | yes |
+| Supply power at tt | at most 24 mW | 22.0 mW | | startup | yes |
+| S21, 10 mismatch samples at tt | at least 10 dB | 16.5 dB | | sp | yes |
+| NF, 10 mismatch samples at tt and at ff_hot | at most 5 dB | 4.66 dB, ff_hot | | sp | yes |
+| Model S21 at 4 GHz against the transistors | within 1 dB | 0.13 dB, ss_hot | | model | yes |
 
-Drawing the stages cost 0.13 dB of NF and 0.46 dB of S21 at ff_hot, and moved S11 there from -6.70 to
--7.65 dB, because the drawn input's capacitance improves the match at the low band edge. NF at ff_hot meets
-its limit with 0.02 dB to spare, and misses the 4.6 dB that the design aimed for. The stretch rows stand as
-follows on the extracted chain: NF at tt 3.44 dB (at most 4 dB, met), S22 -16.4 dB (at most -10 dB, met),
-S11 -7.65 dB (at most -10 dB, missed at ff_hot).
+NF is 4.39 dB at ff_hot (4.48 dB with gate resistance), where the previous release had 4.98 dB with no
+gate resistance counted, and ss_hot is now the worst corner. The stretch rows stand as follows: NF at tt
+3.67 dB (at most 4 dB, met), S22 -15.7 dB (at most -10 dB, met), S11 -7.67 dB at ss_cold (at most -10 dB,
+missed). The margin work (finger width, gate bars, stage 1's reference, the match) is described in the
+design notes, section 12, with the 300-sample mismatch run at ff_hot.
 
 Each drawn stage also has a configuration of its own (`signoff/emmlna_stage1.toml` and its kin), which runs
 DRC, LVS and extraction on that stage and judges one row on the chain with that stage alone extracted. In
-`signoff run` on each, all three end in SIGNOFF PASS, with NF 4.94 dB at ff_hot for stage 1, S21 13.9 dB
-at ff_hot for stage 2 and S22 -16.5 dB at ff_cold for the buffer.
+`signoff run` on each, all three end in SIGNOFF PASS, with STAGE_ROWS.
 
 `make crossings` runs the sp, p1db and pulse benches at the 36 crossings of process, passives, supply and
 temperature that no locked corner covers, on the same netlists. Its generated table is `doc/crossings.rst`.
-One crossing misses a row: S11 at ff, 1.62 V, 85 C with resistors and capacitors high. It is listed in
-`signoff/pending` with its figure and the attempts made. The 300-sample mismatch run at tt is recorded in the
-design notes, section 9 (Mismatch).
+CROSSINGS_SENTENCE
 
 The real-number model `model/emmlna.sv` runs in Icarus (`-g2012`). It holds the gain at 4 GHz, a
 second-order lower band edge, an upper edge made of a peaked pole pair and one real pole, white
 input-referred noise at the noise figure of 4 GHz, and a tanh limiter at the input P1dB. Its parameters are
 fitted at each corner by the model bench from that corner's own transistor runs, and `model/emmlna_params.svh`
 holds the sets of the five locked corners, generated by `make model`. In `signoff run
-signoff/emmlna.toml` the model's S21 at 4 GHz lies within 0.36 dB of the transistors' (three stages extracted,
-bias block from its schematic) at every corner. The
-planted faults (the VB2 comparator's inputs swapped, Lp2 typed as 30 nH, stage 1's VBC bypass left undrawn)
-are each caught by the faults check. The model and the faults are described in the design notes, sections 10
-(Planted faults) and 11 (Real-number model), and the datasheet collects every figure.
+signoff/emmlna.toml` the model's S21 at 4 GHz lies within 0.13 dB of the transistors' (three stages
+extracted, bias block from its schematic) at every corner. The planted faults (the VB2 comparator's inputs
+swapped, Lp2 typed as 30 nH, stage 1's VBC bypass left undrawn) are each caught by the faults check. The
+model and the faults are described in the design notes, sections 10 (Planted faults) and 11 (Real-number
+model), and the datasheet collects every figure.
 
 Typical curves from `make sim CORNER=tt` and `make pulse CORNER=tt` (extracted stages, tt):
 
@@ -98,8 +97,10 @@ Typical curves from `make sim CORNER=tt` and `make pulse CORNER=tt` (extracted s
 
 ![Monocycle at tt](doc/plots/pulse_tt.png)
 
-Every row that is not met, stretch rows included, is listed in `signoff/pending`, which CI prints. The design review of the plan, with the run that covers each finding, is in `doc/design_review.rst`,
-and the design failures met while building are in `doc/design_notes.rst`.
+Every row that is not met, stretch rows included, and every part of the specification not built yet (the
+power-down pin, the high-gain mode, the drawn macro) is listed in `signoff/pending`, which CI prints. The
+design review of the plan, with the run that covers each finding, is in `doc/design_review.rst`, and the
+design failures met while building are in `doc/design_notes.rst`.
 
 ## 3 Layout
 
@@ -108,12 +109,14 @@ them by explicit paths. The areas below are those that `signoff run` reports for
 
 | Stage | Size | Area |
 |-------|------|------|
-| emmlna_stage1 | 138 x 127 um | 17,485 um2 |
-| emmlna_stage2 | 83 x 59 um | 4,912 um2 |
+| emmlna_stage1 | 154 x 77 um | 11,904 um2 |
+| emmlna_stage2 | 88 x 59 um | 5,201 um2 |
 | emmlna_buffer | 112 x 91 um | 10,202 um2 |
 
-The MIM banks take most of each stage. In stage 1, the VB1 bypass lies along the bottom with its bottom plate
-as the VSS sheet, and Cin, the M1 and M1c pair with Cf, Rf and RL1 above it, and the VBC bypass sit on top.
+The MIM banks take most of each stage. In stage 1, the Cin bank with Cf above it lies on the left and the VBC
+bypass on the right. Between them the 3.6 pF VB1 bypass sits at the bottom with the VSS strap on its top
+edge, and M1 (two rows of 56 fingers sharing a middle gate bar), M1c, RL1 and Rf are stacked above it. Every
+RF device has fingers of 2.5 um with a poly bar across each end, so its gate is fed from both ends.
 
 ![Stage 1 layout](doc/plots/emmlna_stage1.png)
 
@@ -126,11 +129,13 @@ make sim CORNER=tt     # S11, S21, S22 and NF at one corner, curves in doc/plots
 make test              # tcltest cases, the layout, then signoff run on every configuration in signoff/
 ```
 
-`make p1db`, `make pulse`, `make tone`, `make startup` and `make loop` run one bench at `CORNER`, and
-`make diag` prints every device's operating point and noise share on the schematic. `make layout` draws the
-three stages into `build/layout/`, `make pex` extracts them and runs the sp bench on the chain that
-simulates them, and `make layout-plots` renders them into `doc/plots/`. `make crossings`
-and `make mismatch` are the sweeps outside CI.
+`make p1db`, `make pulse`, `make tone`, `make startup`, `make loop` and `make rg` run one bench at
+`CORNER`, and `make diag` prints every device's operating point and its noise share where the noise figure
+peaks, on the schematic. `make layout` draws the three stages into `build/layout/`, `make pex` extracts them
+and runs the sp bench on the chain that simulates them, and `make layout-plots` renders them into
+`doc/plots/`. The sweeps outside CI are `make crossings`, `make mismatch CORNER=ff_hot` (300 samples, another
+draw with `SEED=N`), `make blocker` (the 4 GHz gain beside a -20 dBm interferer at 2.4 GHz) and
+`make p1db-settled`.
 
 `make model` runs the model bench at the five locked corners, writes `model/emmlna_params.svh` with
 `CORNER`'s set as its default, and plots the model's S21 over the transistors' at `CORNER`.
@@ -156,10 +161,10 @@ install when it is missing. `make layout-plots` uses KLayout's Python module (`$
 |------|---------|
 | spice/ | one block a file, the coil model, emmlna_core.spice and emmlna.spice |
 | layout/ | one Magic Tcl script a drawn stage, and the picture script |
-| bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, diag, p1db_settled) and the loop and model benches' scripts |
+| bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, diag, p1db_settled, blocker) and the loop, model and rg benches' scripts |
 | model/ | the real-number model, its testbenches and the generated parameter header |
-| tcl/ | measurement library (emmlna::measure), the model fit (emmlna::model), the benches' post steps, the crossings sweep, the datasheet generator and the plot scripts |
+| tcl/ | measurement library (emmlna::measure), the gate resistance step (emmlna::gates), the model fit (emmlna::model), the benches' post steps, the crossings sweep, the datasheet generator and the plot scripts |
 | signoff/ | sign-off configurations, the locked limits copies, the pending list |
-| sweeps/ | the configuration of sweeps too long for CI (settled P1dB) |
+| sweeps/ | the configuration of sweeps too long for CI (settled P1dB, blocker) |
 | tests/ | tcltest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes, crossings table, model records, plots |

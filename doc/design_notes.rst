@@ -917,7 +917,12 @@ S21 at 2.44 and 5.5 GHz (signoff run, extracted):
      - 15.5 dB
      - 6.79 GHz
 
-BLOCKER_TEXT
+An interferer at 2.4 GHz and -20 dBm, beside the 4 GHz tone of -30 dBm,
+compresses the 4 GHz gain from 17.38 to 15.34 dB at tt and from 17.59 to
+15.04 dB at ss_cold (``make blocker``, tone and blocker benches with a 2.5 ns
+window, extracted). The input P1dB is near -22 dBm, so an interferer of that
+level takes 2 to 2.6 dB off the wanted signal. The specification binds no
+out-of-band figure, and the datasheet states these.
 
 12.8 Bias feeds
 ---------------

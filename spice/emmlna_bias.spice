@@ -33,8 +33,8 @@ XM1CR    IREF     VBC_INT  REF_D    VSS  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf
 XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
 +        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
-* MMC W 30 lvt: MMN's drain sits 0.05 to 0.1 V below REF_D, so the master
-* carries about 90 uA; the PMOS ratios below are set for that current
+* MMC W 30 lvt: MMN's drain sits about 0.2 V below REF_D, so the master
+* carries 80 to 86 uA over the corners; the PMOS ratios below are set for that
 XMMC     PGATE    IREF     MASTER_M VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 +        ad=4.35 as=5.8 pd=31.74 ps=42.32
 
@@ -66,9 +66,9 @@ XRC      VBC_S    VSS      VSS      sky130_fd_pr__res_high_po w=0.35 l=15
 * ----------------------------------------------------------------------------
 * VBN and VBNC, buffer sink
 * ----------------------------------------------------------------------------
-* MPN 17 units: 127 uA, one M6 finger's share of 5 mA
-XMPN     VBN_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=136 l=1 nf=17
-+        ad=20.88 as=20.88 pd=149.22 ps=149.22
+* MPN 19 units: 127 uA, one M6 finger's share of 5 mA
+XMPN     VBN_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=152 l=1 nf=19
++        ad=23.2 as=23.2 pd=165.8 ps=165.8
 
 * M6CR W 5: M6c's current density, so M6R's drain sits at M6's
 XM6CR    VBN_INT  VBNC_INT M6R_D    VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
@@ -119,9 +119,9 @@ XMSNKC   OUT2_REF VBC_INT  SINK_M   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
 +        ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* MPD 22 units: 165 uA, two M4 fingers' share of 1.5 mA
-XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=176 l=1 nf=22
-+        ad=25.52 as=27.84 pd=182.38 ps=198.96
+* MPD 24 units: 165 uA, two M4 fingers' share of 1.5 mA
+XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=192 l=1 nf=24
++        ad=27.84 as=30.16 pd=198.96 ps=215.54
 
 * M4R: two M4 fingers of 2.5 um, lvt
 XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2

@@ -643,9 +643,9 @@ proc datasheet::paragraph {lines start path} {
 # after it
 proc datasheet::readme_results {path} {
     set lines [split [read_text $path] \n]
-    set start [lsearch -glob $lines {| Row | Limit | Schematic, worst corner | Extracted, worst corner |*}]
+    set start [lsearch -glob $lines {| Row | Limit | Extracted, worst corner | With gate resistance (rg bench) |*}]
     if {$start < 0} {
-        fail "$path: no table of schematic against extracted figures"
+        fail "$path: no table of extracted figures with the rg bench's"
     }
     set rows {}
     set index [expr {$start + 2}]
@@ -658,7 +658,7 @@ proc datasheet::readme_results {path} {
         incr index
     }
     if {[llength $rows] == 0} {
-        fail "$path: the table of schematic against extracted figures is empty"
+        fail "$path: the table of extracted figures is empty"
     }
     set section ""
     for {set line $start} {$line >= 0} {incr line -1} {
@@ -1133,10 +1133,10 @@ proc datasheet::check_item {info check cell} {
 
 proc datasheet::section_extraction {data} {
     set readme [dict get $data readme]
-    set table [list {Row {Schematic, worst corner} {Extracted, worst corner}}]
+    set table [list {Row Limit {Extracted, worst corner} {With gate resistance}}]
     foreach row [dict get $readme rows] {
-        lassign $row name limit schematic extracted
-        lappend table [list $name $schematic $extracted]
+        lassign $row name limit extracted gates
+        lappend table [list $name $limit $extracted [expr {$gates eq "" ? "not run" : $gates}]]
     }
     return "[markdown_table $table]\n\n> [dict get $readme note]"
 }

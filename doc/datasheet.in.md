@@ -17,7 +17,8 @@ release.
 
 On the extracted chain the noise figure from 3.1 to 5 GHz is at most {{worst emmlna nf}} and S21 at least
 {{worst emmlna s21}} over the five locked corners, for a supply power of {{figure emmlna power tt}} at tt
-(signoff run of signoff/emmlna.toml).
+(signoff run of signoff/emmlna.toml). With each drawn finger's gate resistance in series with its gate, which
+the kit's models leave out, the noise figure is at most {{worst emmlna rg_nf}} (rg bench of the same run).
 
 ```
 RFIN --[Lg 2 nH]--> emmlna_stage1 --OUT1--[Ls12 1 nH]--> emmlna_stage2 --OUT2--[Lp2 3 nH]--> emmlna_buffer --> RFOUT
@@ -83,8 +84,8 @@ states at tt alone has one figure.
 
 ### 4.2 Mismatch rows
 
-The S21 and NF rows are also run with 10 fixed-seed mismatch samples at tt. The table gives the least and
-greatest sample of each.
+The S21 row is also run with 10 fixed-seed mismatch samples at tt, and the NF row with 10 at tt and 10 at
+ff_hot. The table gives the least and greatest sample of each.
 
 {{mismatch}}
 
@@ -170,19 +171,23 @@ would leave S22 between -7 and -13 dB (design review, finding m8), so Rs of abou
 Rs is four wide res_high_po legs in parallel, because one leg's head resistance alone is near 60 ohm. S22 is
 at most {{worst emmlna s22}} and input P1dB at least {{worst emmlna p1db}}.
 
-### 6.5 The cascode mirror and its replicas
+### 6.5 The cascode mirror, its replicas and stage 1's reference
 
 The 100 uA reference current into IREF biases all three stages through one replica block. Each bias voltage
-comes from a replica that is one finger of the device it biases, with that device's finger width, length and
-drain voltage, so M1 copies IREF 56 times. Replicas of another finger width drifted by up to 30% against
-their devices over the corners (design notes, section 7.1). With unit-finger replicas M1 carries 56.3 to
-61.5 times IREF over the corners (operating-point deck at the five locked corners, schematic). M1c's gate is
-fed from a wide-swing cascode bias that holds M1's drain near 0.35 V whatever the supply, and leaves the IREF
-pin well below the 1.1 V that a real current source from VDD allows. VB2 is held by a feedback loop whose
-phase margin is at least {{worst emmlna bias_loop_margin}} (loop bench). Every bias gate inside a stage has
-a local MIM bypass, so cascode and sink gates are RF grounds (design review, finding R2), and every bias RC
-lies between 10 and 25 ns. The supply current settles within 1% in {{worst emmlna startup_settle}} after the
-supply ramp (startup bench).
+comes from a replica built of fingers of the device it biases, with that device's finger width, length and
+drain voltage. Replicas of another finger width drifted by up to 30% against their devices over the corners
+(design notes, section 7.1). The IREF pin sets the PMOS master of stage 2, the buffer and the cascode bias.
+Supply power is bounded at tt alone, while the noise figure is worst at the hot corners, so M1's reference
+adds the current of a PTAT core (two weak-inversion devices one against four over a res_high_po) to a share
+of the master. M1 then carries 5.6 mA at tt, 6.5 mA at ff_hot and 6.9 mA at ss_hot, and 4.8 mA at ss_cold
+(diag bench, schematic). The master's injection keeps the core out of its off state whenever IREF flows, and
+every branch is off with IREF absent. M1c's gate is fed from a wide-swing cascode bias that holds M1's drain
+near 0.43 V at tt whatever the supply, and leaves the IREF pin well below the 1.1 V that a real current
+source from VDD allows. VB2 is held by a feedback loop whose phase margin is at least
+{{worst emmlna bias_loop_margin}} (loop bench). Every bias gate inside a stage has a local MIM bypass, so
+cascode and sink gates are RF grounds (design review, finding R2), and each bias feed takes at least 37 dB
+off the bias block's noise at 3.1 GHz (design notes, section 12.8). The supply current settles within 1% in
+{{worst emmlna startup_settle}} after the supply ramp (startup bench).
 
 ### 6.6 Coils with a Q of 10 outside the core
 
@@ -203,9 +208,9 @@ own noise figure (section 5.0.1). The coils are listed below.
 
 Capacitors are cap_mim_m3_1 and resistors res_high_po, as the specification asks. Each MIM's bottom plate,
 with its capacitance to the substrate, is placed on the node that suffers least from it: the 50 ohm side of
-Cin, the gate side of Cf, and SO for Cout. Even so, Cin's bottom plate on RFIN (44 fF) and the gate node G1
-(47 fF) took most of the 0.09 to 0.19 dB that drawing stage 1 added to the noise figure (design notes,
-section 8.1, signoff run of signoff/emmlna_stage1.toml). res_high_po has 325 ohm per square and moves by
+Cin, the FB side of Cf, away from the gate, and SO for Cout. Even so, Cin's bottom plate on RFIN (45 fF) and
+the gate node G1 (43 fF to VSS, a third of it the gate bars) cost about 0.4 dB of noise figure at ss_hot
+against the schematic (design notes, section 12.1, sp bench of signoff/emmlna_stage1.toml). res_high_po has 325 ohm per square and moves by
 about 14% at the resistor corners. A drawn one comes in five widths only (0.35, 0.69, 1.41, 2.85 and
 5.73 um), and its head resistance dominates small values, which is why Rs is four legs. res_xhigh_po is not
 used, because it loses its temperature coefficient in ngspice and can give a false operating point.
@@ -227,10 +232,9 @@ The MIM banks take most of each stage.
 
 ![Buffer layout](plots/emmlna_buffer.png)
 
-The README (section 2, Results) compares each binding row at its worst corner on the schematic, without
-estimated wire loads, and on the extracted chain. Its extracted figures come from `signoff run
-signoff/emmlna.toml` and its schematic figures from `signoff sim signoff/emmlna.toml BENCH --schematic`, at
-the five locked corners. It reads as follows.
+The README (section 2, Results) gives each binding row at its worst corner on the extracted chain and, for
+the noise figure and S21, with the drawn gates' resistance from the rg bench. Both come from `signoff run
+signoff/emmlna.toml` at the five locked corners. It reads as follows.
 
 {{extraction}}
 
@@ -262,7 +266,8 @@ The model is compared with the transistors at 4 GHz on S21, which the locked row
 The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.49 dB under its own
 S21 prediction at tt, against 0.23 dB for the transistors in the pulse bench; `make test` holds the two
 within 0.5 dB on every run, with the parameters that the sign-off fits at tt. The model holds no pure delay,
-and its monocycle leads the transistors' by 55 ps at tt (emmlna design notes, section 11.3).
+and its monocycle led the transistors' by 55 ps at tt on the second release's netlists (emmlna design notes,
+section 11.3), which was not measured again on this release's.
 
 Records too long for CI run on the model, with the parameters that `make model` commits at its default
 corner (tt). The pulse train is 1000 monocycles of the pulse bench (10 mV peak incident wave), one every
@@ -277,9 +282,10 @@ writes them, and the table gives the command that made each.
 
 ### 9.1 Corners and mismatch
 
-Every binding row is judged at the five locked corners of section 3.1 on the extracted chain, and the S21 and
-NF rows also over 10 mismatch samples at tt (section 4). The crossings outside the locked corners are in
-section 3.2. The sp bench was also run with 300 mismatch samples outside CI, with the result quoted below.
+Every binding row is judged at the five locked corners of section 3.1 on the extracted chain, the S21 row
+also over 10 mismatch samples at tt and the NF row over 10 at tt and 10 at ff_hot (section 4). The crossings
+outside the locked corners are in section 3.2. The sp bench was also run with 300 mismatch samples at ff_hot
+outside CI, with the result quoted below.
 
 {{mismatch_300}}
 

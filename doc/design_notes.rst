@@ -955,3 +955,22 @@ start-up (section 3.3): the supply current settles in 746 ns at ss_cold
   between two rings and M5's metal3 bands first broke.
 - A trial extension of Cin's bottom plate came within 1.34 um of Cf's top
   plate (capm.11) and bought nothing for G1, so it was removed.
+
+12.10 A false operating point with an ideal reference
+-----------------------------------------------------
+
+The first 300-sample run at ff_hot had one sample (184 of 300) with S21 at
+-40 dB and NF at 43 dB. Its operating point put the IREF pin at 12.6 kV: the
+benches fed IREF from an ideal 100 uA source, and ngspice settled on a
+solution where the reference diode's cascode carried the current with its
+gate near 0.6 V and the pin floating far above the supply. No real source can
+reach it. Every bench now feeds IREF from a 1:1 pfet_01v8 mirror of the
+bench's 100 uA tied to VDD, as the startup bench already did, so the pin
+cannot pass the supply. The same sample then settles at 0.81 V on the pin
+and gives NF 4.45 dB (scratch rerun of its deck with the mirror in place).
+
+The RC change of 12.3 lifted M1R's drain by about 90 mV, which moved the
+master's input device MMN about 0.2 V under it and dropped the master from
+90 to 83 uA at tt (diag bench, schematic), taking stage 2 to 1.35 mA and the
+buffer's sink to 4.7 mA. MPD went from 22 to 24 units and MPN from 17 to 19,
+which brought them back to 1.46 and 5.24 mA at tt.

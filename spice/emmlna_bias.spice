@@ -34,7 +34,8 @@ XMMN     MASTER_M IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
 +        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * MMC W 30 lvt: MMN's drain sits about 0.2 V below REF_D, so the master
-* carries 80 to 86 uA over the corners; the PMOS ratios below are set for that
+* carries 80 to 86 uA over the corners, and the PMOS ratios below are set for
+* that current
 XMMC     PGATE    IREF     MASTER_M VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6
 +        ad=4.35 as=5.8 pd=31.74 ps=42.32
 

@@ -338,6 +338,16 @@ the drawn input's capacitance moves the low-edge match (signoff sim with
 9 Mismatch
 ==========
 
+The sp bench was run with 300 fixed-seed mismatch samples at ff_hot, the
+corner where the locked mismatch row of NF is tightest, on the extracted chain
+of the third release (``signoff sim signoff/emmlna.toml sp --corner ff_hot
+--samples 300``, the command of ``make mismatch CORNER=ff_hot``). NF has a
+mean of 4.37 dB, a sigma of 0.097 dB and a worst sample of 4.66 dB, and none of
+the 300 exceeds 5 dB (the second release had 40 and 53 of 100 over). S21 has a
+mean of 15.04 dB, a sigma of 0.41 dB and a worst sample of 13.48 dB.
+
+The paragraphs below record the second release's run at tt.
+
 The sp bench was run with 300 fixed-seed mismatch samples at tt on the
 extracted chain (``make mismatch``). S21 has a mean of 18.19 dB, a sigma of
 0.46 dB and a worst sample of 16.82 dB. NF has a mean of 3.44 dB, a sigma of
@@ -796,7 +806,17 @@ the specification's -7 dB. The S11 stretch row (-10 dB) would need Lg near
 12.5 Mismatch at the worst corners
 ----------------------------------
 
-MISMATCH_TEXT
+The locked NF mismatch row runs at tt and ff_hot. At ff_hot 300 samples give
+a mean of 4.37 dB, a sigma of 0.097 dB and a worst of 4.66 dB, none over 5 dB
+(section 9). In this release ss_hot is the corner where the nominal NF is
+worst, so 100 samples were also run there on seeds other than the locked ones
+(``signoff sim signoff/emmlna.toml sp --corner ss_hot --samples 100 --seed
+7``, extracted). NF has a mean of 4.73 dB, a sigma of 0.111 dB and a worst of
+5.11 dB, and 3 of the 100 exceed 5 dB, before the gate resistance's 0.09 dB.
+The levers of 12.3 and 12.4 do not clear it within the other rows: more
+current at ss_hot raised NF there (M1's headroom), and a higher Rf or a
+smaller Lg costs S11 at ss_cold, where it has 0.6 dB of margin. The case
+stands in signoff/pending as nf_mismatch_ss_hot.
 
 12.6 Current paths
 ------------------

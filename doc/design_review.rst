@@ -282,9 +282,9 @@ block a schematic).
      - nf_mismatch locked at tt and ff_hot. NF budgeted at the hot corners:
        fingers of 2.5 um, stage 1's reference from a PTAT core, M1's drain
        raised (design notes 12).
-     - nf_mismatch row: 4.66 dB worst of the 10 samples at ff_hot
-       (extracted). ``make mismatch CORNER=ff_hot``: MISMATCH_SUMMARY
-       (design notes 12.5).
+     - nf_mismatch row: NF_MM_WORST dB worst of the 10 samples at ff_hot
+       (extracted). ``make mismatch CORNER=ff_hot``: mean 4.37 dB, sigma
+       0.097 dB, worst 4.66 dB, none of 300 over 5 dB (design notes 9).
    * - G2
      - Every RF finger was contacted at one end; M1's gate near 13 ohm, which
        the models (rgatemod 0) and the capacitance-only extraction do not see.

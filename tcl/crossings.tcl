@@ -112,8 +112,21 @@ proc crossings::worst {entries} {
     return $worst
 }
 
-# Row lines of one log, and the netlist note of its last line
-proc crossings::read_log {path} {
+# Rows that signoff/pending holds as parts not built yet, which a run prints
+# as not measured
+proc crossings::not_built {pending} {
+    set rows {}
+    foreach line [split $pending \n] {
+        if {[regexp {^emmlna:spec:(\S+)\s+not built yet} $line -> row]} {
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# Row lines of one log, the netlist note of its last line, and the rows not
+# measured because their part is not built yet
+proc crossings::read_log {path {not_built {}}} {
     if {![file isfile $path]} {
         fail "$path: no such log"
     }
@@ -121,9 +134,12 @@ proc crossings::read_log {path} {
     set text [read $channel]
     close $channel
     set rows {}
+    set skipped {}
     set note ""
     foreach line [split $text \n] {
-        if {[string match "row *" $line]} {
+        if {[regexp {^row (\S+), not measured:} $line -> row] && $row in $not_built} {
+            lappend skipped $row
+        } elseif {[string match "row *" $line]} {
             lappend rows [parse_row $line]
         }
     }
@@ -131,7 +147,7 @@ proc crossings::read_log {path} {
     if {[llength $rows] == 0 || $note eq ""} {
         fail "$path: the run printed no row lines or no closing line"
     }
-    return [list $rows $note]
+    return [list $rows $note $skipped]
 }
 
 # ----------------------------------------------------------------------------
@@ -172,21 +188,30 @@ proc crossings::write_configs {dir} {
 
 proc crossings::write_table {dir out} {
     variable benches
+    global root
+    set channel [open [file join $root signoff pending] r]
+    set not_built [not_built [read $channel]]
+    close $channel
+
     set entries {}
     set notes {}
     set failed {}
+    set skipped [dict create]
     set count 0
     foreach corner [corners] {
         set name [lindex $corner 0]
         incr count
         foreach bench $benches {
             set log [file join $dir $name.$bench.log]
-            if {[catch {read_log $log} result]} {
+            if {[catch {read_log $log $not_built} result]} {
                 lappend failed "$name $bench: $result"
                 continue
             }
-            lassign $result rows note
+            lassign $result rows note rows_skipped
             dict set notes $note 1
+            foreach row $rows_skipped {
+                dict set skipped $row 1
+            }
             foreach row $rows {
                 lappend entries $row
             }
@@ -240,6 +265,11 @@ proc crossings::write_table {dir out} {
     lappend lines "corner alone:"
     lappend lines ""
     lappend lines [table_text [worst $stretch]]
+    if {[dict size $skipped] > 0} {
+        lappend lines ""
+        lappend lines "These rows were not measured, because signoff/pending holds their part as"
+        lappend lines "not built yet: [join [lsort [dict keys $skipped]] {, }]."
+    }
     if {[llength $failed] > 0} {
         lappend lines ""
         lappend lines "These runs gave no figure and count as failures:"

@@ -70,4 +70,31 @@ test read-log-empty {a log without row lines fails} -body {
     failure {crossings::read_log $path}
 } -match glob -result {*printed no row lines or no closing line}
 
+proc write_log {name text} {
+    set path [file join $::root build tests $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+set log_text {p1db x_a: p1db_in_dbm=-21.5
+row p1db, met on the schematic: -21.5 dBm (at least -24) at x_a
+row hg_p1db, not measured: 1 of 1 runs gave no value: at x_a, no line 'p1db_in_hg_dbm = number' was printed
+Not a sign-off. Schematic of emmlna_bias; runs in build/x}
+
+test read-log-not-built {a row of a part not built yet is set aside, not read} -body {
+    lassign [crossings::read_log [write_log crossings_not_built.log $log_text] {hg_p1db hg_nf}] rows note skipped
+    list [lindex $rows 0 0] [llength $rows] $note $skipped
+} -result {p1db 1 {Schematic of emmlna_bias} hg_p1db}
+
+test read-log-not-measured {a row not measured for another reason fails} -body {
+    failure {crossings::read_log [write_log crossings_not_measured.log $log_text] {hg_nf}}
+} -match glob -result {unread row line: row hg_p1db, not measured*}
+
+test not-built-keys {only pending rows of the specification marked not built yet} -body {
+    crossings::not_built "crossing_s11  S11 misses\nemmlna:spec:wake  not built yet: later\nemmlna:spec:nf  misses at ss_hot\nemmlna_core  not built yet: later"
+} -result {wake}
+
 cleanupTests

@@ -704,7 +704,8 @@ count. The licons were counted on the written GDS.
 The formula leaves out the metal over the bars, about 0.33 ohm on M1 and
 0.55 ohm on M3 by hand estimate. The rg bench (bench/rg.tcl) puts each
 finger's resistance in series with its gate in the sign-off's own netlist and
-runs the sp bench's deck. It adds RG_ADD dB to the NF at ss_hot (RG_RUN).
+runs the sp bench's deck. It adds 0.085 dB to the NF at ss_hot and at ff_hot (4.79 against 4.71 dB and
+4.45 against 4.36 dB, signoff run of signoff/emmlna.toml).
 
 The bars cost capacitance that the sign-off does see. Stage 1's first redraw
 raised G1's capacitance to VSS from 39 to 68 fF and D1 to G1 from 6 to 15 fF,
@@ -758,10 +759,12 @@ Four attempts led there:
    where M1 had run out of headroom, and supply power at tt reached 25.0 mW.
    The core was kept at nine units, and RC went from 10 to 14 kohm instead,
    which lifts M1's drain by 90 mV and brought NF at ss_hot from 4.96 to
-   4.83 dB (sp bench, extracted, first stage-1 redraw).
+   4.83 dB (sp bench, extracted, first stage-1 redraw). It also lowered the
+   master's current, which 12.10 records.
 
-M1 carries 5.57, 6.52, 6.94, 4.81 and 6.02 mA at tt, ff_hot, ss_hot,
-ss_cold and ff_cold (diag bench, schematic). Raising stage 2's current by 15%
+M1 carries 5.44, 6.39, 6.81, 4.69 and 5.88 mA at tt, ff_hot, ss_hot,
+ss_cold and ff_cold (diag bench, schematic, after the master's change of
+12.10). Raising stage 2's current by 15%
 as well gave only -0.05 dB at ff_hot (schematic) and was not taken. The core
 holds no second state while IREF flows, because the master's injection keeps
 it out of the off state, and it is off with IREF absent. Its start-up is
@@ -774,7 +777,8 @@ The drawn input's capacitance pulls the match down in frequency, and NF peaks
 at 5 GHz at every locked corner, so Lg is back at 2 nH. Rf and Lg trade NF at
 ss_hot against S11 at ss_cold, whose worst point is the low band edge with
 the input capacitive (49.5 - j45 ohm at 3.1 GHz). The sp bench on the extracted
-chain (second stage-1 redraw) gives:
+chain (second stage-1 redraw, before the master's change of 12.10, which moved
+each figure by under 0.07 dB) gives:
 
 .. list-table::
    :header-rows: 1
@@ -799,8 +803,8 @@ chain (second stage-1 redraw) gives:
 
 Rf at 1.04 kohm (first stage-1 redraw, Lg 2 nH) took 0.24 dB off NF at ss_hot
 and left S11 at -6.48 dB at ss_cold. The release keeps NF ahead of the
-match, so S11 misses the design aim of -8 dB at ss_cold by 0.33 dB and meets
-the specification's -7 dB. The S11 stretch row (-10 dB) would need Lg near
+match, so S11 misses the design aim of -8 dB at ss_cold by 0.40 dB in the
+final run (-7.60 dB) and meets the specification's -7 dB. The S11 stretch row (-10 dB) would need Lg near
 2.6 nH and cost about 0.3 dB of NF at ss_hot, so it was not pursued.
 
 12.5 Mismatch at the worst corners
@@ -825,9 +829,9 @@ Every DC path that carries more than 1 mA was drawn to the kit's technology
 LEF ratings at Tj 90 C (met1 and met2 2.8 mA per um, met3 6.8 mA per um, via1
 0.29 mA, via2 0.48 mA and mcon 0.36 mA a cut), for 10 mA in stage 1, 3 mA in
 stage 2 and 7 mA in the buffer. The table gives each path's current at ff_cold
-(diag bench, schematic: M1 6.02 mA, stage 2 1.48 mA, M6 5.35 mA), its
+(diag bench, schematic: M1 5.88 mA, stage 2 1.48 mA, M6 5.46 mA), its
 narrowest metal and cuts as counted on the GDS, and the margin to the rating
-at ff_cold. M1's highest current is 6.94 mA, at ss_hot. No path carries DC
+at ff_cold. M1's highest current is 6.81 mA, at ss_hot. No path carries DC
 current in li.
 
 .. list-table::
@@ -839,18 +843,18 @@ current in li.
      - Narrowest metal and cuts (rating)
      - Margin at ff_cold
    * - Stage 1: LP1 pin and riser
-     - 6.0 mA
+     - 5.9 mA
      - met3 3.0 um (20.4 mA)
-     - 3.4 x
+     - 3.5 x
    * - Stage 1: RL1, each head
-     - 6.0 mA
+     - 5.9 mA
      - met1 and met2 head 5.69 um (15.9 mA), 96 mcon, 102 via1, 70 via2
        (34.6, 29.6, 33.6 mA)
-     - 2.6 x
+     - 2.7 x
    * - Stage 1: OUT1 strap
-     - 3.0 mA along it
+     - 2.9 mA along it
      - met2 and met3 3.07 um (8.6 and 20.9 mA), 164 via2
-     - 2.9 x
+     - 3.0 x
    * - Stage 1: M1c drain and source columns
      - 1.0 mA each of 6
      - met2 1.1 um (3.08 mA)
@@ -860,17 +864,17 @@ current in li.
      - met2 and met3 2.4 um (6.7 and 16.3 mA), 675 via2
      - 4.8 x
    * - Stage 1: M1's source and drain bands
-     - 0.64 mA
-     - met2 0.6 um (1.68 mA); each stripe 0.11 mA through 2 mcon and 1 via1
-     - 2.6 x
+     - 0.63 mA
+     - met2 0.6 um (1.68 mA), each stripe 0.11 mA through 2 mcon and 1 via1
+     - 2.7 x
    * - Stage 1: M1's column landings, VSS and D1 columns
      - 1.0 and 2.0 mA
      - 6 via2 (2.88 mA) on each landing, met3 0.8 um (5.4 mA) columns
      - 2.7 x
    * - Stage 1: VSS strap and pin
-     - 6.0 mA
+     - 5.9 mA
      - met3 3.0 um (20.4 mA), 834 via2
-     - 3.4 x
+     - 3.5 x
    * - Stage 2: VDD strap to M3's sources, OUT2 strap, M4's sources to VSS
      - 1.5 mA
      - met2 4.1, 3.0 and 4.1 um (11.5, 8.4, 11.5 mA), 87 via1 on M3's
@@ -881,19 +885,19 @@ current in li.
      - met2 1.1 um (3.08 mA)
      - 4.8 x
    * - Buffer: VDD plate to M5's drains
-     - 5.4 mA
+     - 5.5 mA
      - met3 band 1.0 um on each side (6.8 mA), 80 via1, 76 via2
      - 2.5 x
    * - Buffer: M5's sources to M6c's drains (S5)
-     - 5.4 mA
+     - 5.5 mA
      - met3 band 1.0 um on each side, met1 stripes 0.23 um at 0.27 mA
        (0.64 mA), 3 via1 a stripe
-     - 2.4 x
+     - 2.3 x
    * - Buffer: M6c to M6 (D6), M6's sources to VSS
-     - 5.4 mA
+     - 5.5 mA
      - met1 stripes 0.23 um at 0.27 mA (0.64 mA), 126 via1 and 360 via2 to
        the VSS strap (met3 24 um)
-     - 2.4 x
+     - 2.3 x
 
 12.7 Out of band
 ----------------
@@ -912,36 +916,36 @@ S21 at 2.44 and 5.5 GHz (signoff run, extracted):
      - 5.5 GHz
      - Upper -3 dB edge
    * - tt
-     - 16.7 dB
-     - 17.5 dB
-     - 17.1 dB
-     - 6.52 GHz
-   * - ss_hot
-     - 14.3 dB
-     - 15.0 dB
-     - 14.7 dB
-     - 6.61 GHz
-   * - ss_cold
-     - 17.4 dB
+     - 17.0 dB
      - 17.8 dB
-     - 16.4 dB
-     - 6.11 GHz
-   * - ff_cold
-     - 16.1 dB
      - 17.4 dB
+     - 6.56 GHz
+   * - ss_hot
+     - 14.5 dB
+     - 15.3 dB
+     - 15.1 dB
+     - 6.64 GHz
+   * - ss_cold
+     - 17.6 dB
      - 18.0 dB
-     - 7.14 GHz
+     - 16.8 dB
+     - 6.14 GHz
+   * - ff_cold
+     - 16.3 dB
+     - 17.6 dB
+     - 18.3 dB
+     - 7.19 GHz
    * - ff_hot
-     - 14.4 dB
-     - 15.4 dB
-     - 15.5 dB
-     - 6.79 GHz
+     - 14.6 dB
+     - 15.7 dB
+     - 15.8 dB
+     - 6.83 GHz
 
 An interferer at 2.4 GHz and -20 dBm, beside the 4 GHz tone of -30 dBm,
-compresses the 4 GHz gain from 17.38 to 15.34 dB at tt and from 17.59 to
-15.04 dB at ss_cold (``make blocker``, tone and blocker benches with a 2.5 ns
-window, extracted). The input P1dB is near -22 dBm, so an interferer of that
-level takes 2 to 2.6 dB off the wanted signal. The specification binds no
+compresses the 4 GHz gain from 17.67 to 15.73 dB at tt and from 17.86 to
+15.47 dB at ss_cold (``make blocker``, tone and blocker benches with a 2.5 ns
+window, extracted). The input P1dB is near -21 dBm, so an interferer of that
+level takes 1.9 to 2.4 dB off the wanted signal. The specification binds no
 out-of-band figure, and the datasheet states these.
 
 12.8 Bias feeds
@@ -954,7 +958,7 @@ its corner at 44 MHz, 37 dB under the bias block's noise at 3.1 GHz, and a
 3.6 ns time constant. VBC, VB2, VBN and VBNC have about 6 kohm into 2.5 pF, a
 corner near 11 MHz (49 dB at 3.1 GHz) and 15 ns. M1's gate sits behind Rg1
 (5 kohm) on Cin and the Miller-multiplied Cf, which is the slowest node of
-start-up (section 3.3): the supply current settles in 746 ns at ss_cold
+start-up (section 3.3): the supply current settles in 739 ns at ss_cold
 (signoff run, startup bench, extracted).
 
 12.9 Drawing failures

@@ -282,7 +282,7 @@ block a schematic).
      - nf_mismatch locked at tt and ff_hot. NF budgeted at the hot corners:
        fingers of 2.5 um, stage 1's reference from a PTAT core, M1's drain
        raised (design notes 12).
-     - nf_mismatch row: NF_MM_WORST dB worst of the 10 samples at ff_hot
+     - nf_mismatch row: 4.56 dB worst of the 10 samples at ff_hot
        (extracted). ``make mismatch CORNER=ff_hot``: mean 4.37 dB, sigma
        0.097 dB, worst 4.66 dB, none of 300 over 5 dB (design notes 9).
    * - G2
@@ -293,7 +293,7 @@ block a schematic).
        across both ends (M1 1.0 ohm, M1c 1.2, M3 1.9, M4 6.0, M5 1.8). The
        rg bench adds each finger's resistance to the sign-off's netlist; the
        gap in the sign-off stands in pending as a 'tool:' row.
-     - rg bench rows rg_nf and rg_s21: NF 4.82 dB at ss_hot, 4.48 dB at
+     - rg bench rows rg_nf and rg_s21: NF 4.79 dB at ss_hot, 4.45 dB at
        ff_hot (extracted); tests/gates.test holds the formula's known
        answers.
    * - G3
@@ -303,8 +303,10 @@ block a schematic).
      - The drawn input's larger capacitance now pulls the match down, so Lg
        stays at 2 nH. A larger Lg centres S11 better but costs NF at ss_hot
        (design notes 12.4).
-     - s11 row: -7.67 dB at ss_cold (extracted), which misses the design aim
-       of -8 dB; ``make crossings``: CROSSING_S11.
+     - s11 row: -7.60 dB at ss_cold (extracted), which misses the design aim
+       of -8 dB. ``make crossings``: -7.64 dB at the crossing that missed
+       before (ff, 1.62 V, 85 C, passives high), -7.25 dB at the worst one
+       (fs, 1.62 V, 85 C, passives high).
    * - G4
      - Current paths over the kit's ratings in stage 1 (RL1's heads, the D1
        strap, OUT1's riser).
@@ -325,7 +327,7 @@ block a schematic).
      - minor
      - Cut to 3.6 pF, stage 1 from 17,485 to 11,904 um2. The bias RC rule is
        now noise attenuation at 3.1 GHz and settling within the wake budget.
-     - startup and nf rows: settles in 746 ns at ss_cold (extracted); the
+     - startup and nf rows: settles in 739 ns at ss_cold (extracted); the
        feeds' attenuation is in the design notes, 12.8.
    * - G7
      - The diag bench reported noise shares at 5 GHz only, while NF at ff_hot
@@ -339,8 +341,8 @@ block a schematic).
      - minor
      - The sp bench prints S21 at 2.44 and 5.5 GHz; the blocker sweep runs a
        -20 dBm interferer at 2.4 GHz beside the 4 GHz tone.
-     - Design notes 12.7: S21 14.3 to 17.4 dB at 2.44 GHz and 14.7 to 18.0 dB
-       at 5.5 GHz over the corners (extracted); ``make blocker``.
+     - Design notes 12.7: S21 14.5 to 17.6 dB at 2.44 GHz and 15.1 to 18.3 dB
+       at 5.5 GHz over the corners (extracted), and ``make blocker``.
    * - G9
      - The model's gain is fitted at 4 GHz, the point that model_s21 judges,
        and its noise is white at the 4 GHz figure.
@@ -356,8 +358,8 @@ block a schematic).
      - The NF target at ff_hot needed 0.35 to 0.45 dB that current at tt could
        not buy.
      - serious
-     - Stage 1's current rises at the hot corners only (PTAT core), power at
-       tt stays 22.0 mW.
+     - Stage 1's current rises at the hot corners only (PTAT core), and power
+       at tt stays at 23.26 mW.
      - nf_mismatch at ff_hot and the rg bench, as G1 and G2.
    * - P2
      - The gate-resistance budget did not add up with one licon a finger end.
@@ -393,7 +395,7 @@ block a schematic).
      - minor
      - hg_p1db locked; printed as unmet after three attempts if so shown.
      - Not built yet: hg_p1db stands in pending. P1dB in normal mode is now
-       -22.2 dBm at ss_cold (extracted), 1 dB better than before.
+       -21.8 dBm at ss_cold (extracted), 1.4 dB better than before.
    * - p3
      - The high-gain mode moves OUT1's load and the input match.
      - minor

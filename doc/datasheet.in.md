@@ -105,7 +105,7 @@ stages extracted and the bias block from its schematic:
 P1dB at 4 GHz at tt and ss_cold, swept with a settled tone (p1db_settled bench, 200 ns a level) beside the
 burst sweep of the p1db bench, with the three stages extracted and the bias block from its schematic
 (`make p1db-settled`, recorded in doc/p1db_settled.csv). The settled tone compresses later than the 4 ns
-bursts from the operating point: -20.56 against -21.27 dBm at tt and -22.52 against -23.19 dBm at ss_cold.
+bursts from the operating point: -19.66 against -20.73 dBm at tt and -20.51 against -21.79 dBm at ss_cold.
 The p1db row is judged on the bursts, the lower figure.
 
 ![Settled P1dB sweep beside the burst figure](plots/p1db_settled.png)

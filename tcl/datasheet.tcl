@@ -1136,7 +1136,7 @@ proc datasheet::section_extraction {data} {
     set table [list {Row Limit {Extracted, worst corner} {With gate resistance}}]
     foreach row [dict get $readme rows] {
         lassign $row name limit extracted gates
-        lappend table [list $name $limit $extracted [expr {$gates eq "" ? "not run" : $gates}]]
+        lappend table [list $name $limit $extracted [expr {$gates eq "" ? "no rg row" : $gates}]]
     }
     return "[markdown_table $table]\n\n> [dict get $readme note]"
 }

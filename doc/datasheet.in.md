@@ -263,8 +263,9 @@ The model is compared with the transistors at 4 GHz on S21, which the locked row
 
 {{model_accuracy}}
 
-The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.49 dB under its own
-S21 prediction at tt, against 0.23 dB for the transistors in the pulse bench; `make test` holds the two
+The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.93 dB under its own
+S21 prediction at tt, against 0.67 dB for the transistors in the pulse bench (`make model-pulse` on this
+release's sign-off run); `make test` holds the two
 within 0.5 dB on every run, with the parameters that the sign-off fits at tt. The model holds no pure delay,
 and its monocycle led the transistors' by 55 ps at tt on the second release's netlists (emmlna design notes,
 section 11.3), which was not measured again on this release's.

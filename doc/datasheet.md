@@ -26,9 +26,10 @@ extracted. The bias block is simulated from its schematic in this release. The I
 release. A power-down pin with a defined wake-up time and a switchable high-gain mode come in the next
 release.
 
-On the extracted chain the noise figure from 3.1 to 5 GHz is at most 4.978 dB at ff_hot and S21 at least
-13.91 dB at ff_hot over the five locked corners, for a supply power of 23.04 mW at tt
-(signoff run of signoff/emmlna.toml).
+On the extracted chain the noise figure from 3.1 to 5 GHz is at most 4.706 dB at ss_hot and S21 at least
+14.89 dB at ss_hot over the five locked corners, for a supply power of 23.26 mW at tt
+(signoff run of signoff/emmlna.toml). With each drawn finger's gate resistance in series with its gate, which
+the kit's models leave out, the noise figure is at most 4.791 dB at ss_hot (rg bench of the same run).
 
 ```
 RFIN --[Lg 2 nH]--> emmlna_stage1 --OUT1--[Ls12 1 nH]--> emmlna_stage2 --OUT2--[Lp2 3 nH]--> emmlna_buffer --> RFOUT
@@ -75,20 +76,20 @@ sf, fs), passives (both low or both high), supply (1.62 or 1.98 V) and temperatu
 corner covers. These runs use the netlists of the sign-off, with the three stages extracted, and no mismatch
 (`make crossings`, recorded in the Crossing corners table).
 
-Of the 36 crossings, 1 missed a binding row: s11 at ff, 1.62 V, 85 C, resistors and capacitors high (-6.921 dB).
+No binding row was missed at any of the 36 crossings.
 
 The worst figure of each binding row over the crossings is listed below.
 
 | Row          | Limit                      | Worst figure | Crossing                                        | Met |
 |--------------|----------------------------|--------------|-------------------------------------------------|-----|
-| nf           | at most 5                  | 4.753 dB     | ff, 1.98 V, 85 C, resistors and capacitors low  | yes |
-| p1db         | at least -24               | -23.35 dBm   | fs, 1.62 V, 0 C, resistors and capacitors high  | yes |
-| pulse        | at least -1.5, at most 1.5 | -1.174 dB    | ff, 1.62 V, 85 C, resistors and capacitors high | yes |
-| rollett_k    | at least 1                 | 13.53        | ss, 1.98 V, 0 C, resistors and capacitors low   | yes |
-| s11          | at most -7                 | -6.921 dB    | ff, 1.62 V, 85 C, resistors and capacitors high | no  |
-| s21          | at least 10                | 14.61 dB     | ff, 1.98 V, 85 C, resistors and capacitors low  | yes |
-| s22          | at most -8                 | -16.42 dB    | sf, 1.98 V, 0 C, resistors and capacitors low   | yes |
-| stability_mu | at least 1                 | 1.049        | sf, 1.98 V, 0 C, resistors and capacitors low   | yes |
+| nf           | at most 5                  | 4.632 dB     | fs, 1.62 V, 85 C, resistors and capacitors low  | yes |
+| p1db         | at least -24               | -21.96 dBm   | fs, 1.62 V, 0 C, resistors and capacitors high  | yes |
+| pulse        | at least -1.5, at most 1.5 | -1.404 dB    | fs, 1.62 V, 85 C, resistors and capacitors high | yes |
+| rollett_k    | at least 1                 | 17.85        | sf, 1.98 V, 0 C, resistors and capacitors low   | yes |
+| s11          | at most -7                 | -7.251 dB    | fs, 1.62 V, 85 C, resistors and capacitors high | yes |
+| s21          | at least 10                | 14.9 dB      | fs, 1.62 V, 85 C, resistors and capacitors low  | yes |
+| s22          | at most -8                 | -15.4 dB     | ff, 1.62 V, 0 C, resistors and capacitors low   | yes |
+| stability_mu | at least 1                 | 1.047        | ff, 1.62 V, 0 C, resistors and capacitors low   | yes |
 
 ## 4 Electrical characteristics
 
@@ -98,7 +99,7 @@ each run.
 
 | Run           | Command                                | Extracted                                      | Schematic                                    | Verdict      |
 |---------------|----------------------------------------|------------------------------------------------|----------------------------------------------|--------------|
-| emmlna        | signoff run signoff/emmlna.toml        | emmlna_stage1, emmlna_stage2 and emmlna_buffer | emmlna_bias                                  | SIGNOFF PASS |
+| emmlna        | signoff run signoff/emmlna.toml        | emmlna_stage1, emmlna_stage2 and emmlna_buffer | emmlna_bias                                  | SIGNOFF OPEN |
 | emmlna_stage1 | signoff run signoff/emmlna_stage1.toml | emmlna_stage1                                  | emmlna_stage2, emmlna_buffer and emmlna_bias | SIGNOFF PASS |
 | emmlna_stage2 | signoff run signoff/emmlna_stage2.toml | emmlna_stage2                                  | emmlna_stage1, emmlna_buffer and emmlna_bias | SIGNOFF PASS |
 | emmlna_buffer | signoff run signoff/emmlna_buffer.toml | emmlna_buffer                                  | emmlna_stage1, emmlna_stage2 and emmlna_bias | SIGNOFF PASS |
@@ -116,34 +117,36 @@ states at tt alone has one figure.
 
 | Row                                                                                                           | Least                 | Typical      | Greatest               | Limit                         | Met | Run           |
 |---------------------------------------------------------------------------------------------------------------|-----------------------|--------------|------------------------|-------------------------------|-----|---------------|
-| Noise figure, 3.1 to 5 GHz, coil losses included                                                              | 3.019 dB (ss_cold)    | 3.444 dB     | 4.978 dB (ff_hot)      | at most 5 dB                  | yes | emmlna        |
-| S21, 3.1 to 5 GHz                                                                                             | 13.91 dB (ff_hot)     | 18.25 dB     | 19.85 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
-| S11, 3.1 to 5 GHz                                                                                             | -9.516 dB (ff_cold)   | -9.002 dB    | -7.649 dB (ff_hot)     | at most -7 dB                 | yes | emmlna        |
-| S22, 3.1 to 5 GHz                                                                                             | -21.24 dB (ss_cold)   | -19.68 dB    | -16.35 dB (ff_cold)    | at most -8 dB                 | yes | emmlna        |
-| Input 1 dB compression point at 4 GHz                                                                         | -23.19 dBm (ss_cold)  | -21.27 dBm   | -18.81 dBm (ff_hot)    | at least -24 dBm              | yes | emmlna        |
-| Rollett K, 0.1 to 15 GHz                                                                                      | 15.59 (ff_cold)       | 18.7         | 23.7 (ff_hot)          | at least 1                    | yes | emmlna        |
-| Edwards-Sinsky mu, 0.1 to 15 GHz (unconditional stability)                                                    | 1.049 (ff_cold)       | 1.069        | 1.091 (ss_cold)        | at least 1                    | yes | emmlna        |
-| Monocycle output peak against the S21 prediction at 4 GHz                                                     | -0.5365 dB (ss_cold)  | -0.2318 dB   | 0.2363 dB (ff_cold)    | at least -1.5, at most 1.5 dB | yes | emmlna        |
-| Real-number model S21 at 4 GHz against the transistors                                                        | -0.08867 dB (ff_cold) | 0.05079 dB   | 0.3621 dB (ss_hot)     | at least -1, at most 1 dB     | yes | emmlna        |
-| Whole circuit in transient, 4 GHz tone gain, every corner                                                     | 14.53 dB (ff_hot)     | 18.63 dB     | 19.94 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
-| Supply current within 1% of its final value after the supply ramp                                             | 384.5 ns (ff_hot)     | 593.4 ns     | 793.3 ns (ss_cold)     | at most 1000 ns               | yes | emmlna        |
-| Output peak to peak with no input, after start-up (no oscillation)                                            | 2.308e-09 mV (ff_hot) | 1.025e-08 mV | 2.305e-07 mV (ss_cold) | at most 10 mV                 | yes | emmlna        |
-| Phase margin of the bias block's replica feedback loop (each feedback amplifier's stability is shown)         | 52.58 deg (ss_hot)    | 56.93 deg    | 65.52 deg (ff_hot)     | at least 45 deg               | yes | emmlna        |
-| Supply power at typical, 1.8 V and 27 C                                                                       | one corner            | 23.04 mW     | one corner             | at most 24 mW                 | yes | emmlna        |
-| Whole circuit in transient, 4 GHz tone gain, typical corner                                                   | one corner            | 18.63 dB     | one corner             | at least 10 dB                | yes | emmlna        |
-| Noise figure of the whole chain, 3.1 to 5 GHz, coil losses included, with the input stage drawn and extracted | 2.992 dB (ss_cold)    | 3.421 dB     | 4.94 dB (ff_hot)       | at most 5 dB                  | yes | emmlna_stage1 |
-| S21 of the whole chain, 3.1 to 5 GHz, with the second stage drawn and extracted                               | 13.88 dB (ff_hot)     | 18.31 dB     | 20.02 dB (ss_cold)     | at least 10 dB                | yes | emmlna_stage2 |
-| S22 of the whole chain, 3.1 to 5 GHz, with the output buffer drawn and extracted                              | -22.03 dB (ss_cold)   | -20.16 dB    | -16.52 dB (ff_cold)    | at most -8 dB                 | yes | emmlna_buffer |
+| Noise figure, 3.1 to 5 GHz, coil losses included                                                              | 3.258 dB (ff_cold)    | 3.653 dB     | 4.706 dB (ss_hot)      | at most 5 dB                  | yes | emmlna        |
+| S21, 3.1 to 5 GHz                                                                                             | 14.89 dB (ss_hot)     | 17.35 dB     | 17.57 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
+| S11, 3.1 to 5 GHz                                                                                             | -9.869 dB (ff_cold)   | -8.546 dB    | -7.601 dB (ss_cold)    | at most -7 dB                 | yes | emmlna        |
+| S22, 3.1 to 5 GHz                                                                                             | -21.02 dB (ss_cold)   | -19.13 dB    | -15.21 dB (ff_cold)    | at most -8 dB                 | yes | emmlna        |
+| Input 1 dB compression point at 4 GHz                                                                         | -21.79 dBm (ss_cold)  | -20.73 dBm   | -18.99 dBm (ss_hot)    | at least -24 dBm              | yes | emmlna        |
+| Rollett K, 0.1 to 15 GHz                                                                                      | 19.72 (ff_cold)       | 24.73        | 29.17 (ss_cold)        | at least 1                    | yes | emmlna        |
+| Edwards-Sinsky mu, 0.1 to 15 GHz (unconditional stability)                                                    | 1.047 (ff_cold)       | 1.067        | 1.09 (ss_cold)         | at least 1                    | yes | emmlna        |
+| Monocycle output peak against the S21 prediction at 4 GHz                                                     | -1.021 dB (ss_cold)   | -0.6704 dB   | 0.007578 dB (ff_cold)  | at least -1.5, at most 1.5 dB | yes | emmlna        |
+| Real-number model S21 at 4 GHz against the transistors                                                        | -0.1684 dB (ff_cold)  | 0.04147 dB   | 0.1356 dB (ss_hot)     | at least -1, at most 1 dB     | yes | emmlna        |
+| Whole circuit in transient, 4 GHz tone gain, every corner                                                     | 15.22 dB (ss_hot)     | 17.67 dB     | 17.86 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
+| Supply current within 1% of its final value after the supply ramp                                             | 434.4 ns (ss_hot)     | 582.9 ns     | 738.8 ns (ss_cold)     | at most 1000 ns               | yes | emmlna        |
+| Output peak to peak with no input, after start-up (no oscillation)                                            | 4.586e-09 mV (ff_hot) | 2.197e-08 mV | 2.666e-07 mV (ss_cold) | at most 10 mV                 | yes | emmlna        |
+| Phase margin of the bias block's replica feedback loop (each feedback amplifier's stability is shown)         | 52.38 deg (ss_hot)    | 61.11 deg    | 67.5 deg (ff_hot)      | at least 45 deg               | yes | emmlna        |
+| Supply power at typical, 1.8 V and 27 C                                                                       | one corner            | 23.26 mW     | one corner             | at most 24 mW                 | yes | emmlna        |
+| Whole circuit in transient, 4 GHz tone gain, typical corner                                                   | one corner            | 17.67 dB     | one corner             | at least 10 dB                | yes | emmlna        |
+| Noise figure, 3.1 to 5 GHz, with each drawn finger's gate resistance                                          | 3.331 dB (ff_cold)    | 3.73 dB      | 4.791 dB (ss_hot)      | at most 5 dB                  | yes | emmlna        |
+| S21, 3.1 to 5 GHz, with each drawn finger's gate resistance                                                   | 14.87 dB (ss_hot)     | 17.33 dB     | 17.49 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
+| Noise figure of the whole chain, 3.1 to 5 GHz, coil losses included, with the input stage drawn and extracted | 3.23 dB (ff_cold)     | 3.583 dB     | 4.588 dB (ss_hot)      | at most 5 dB                  | yes | emmlna_stage1 |
+| S21 of the whole chain, 3.1 to 5 GHz, with the second stage drawn and extracted                               | 15.07 dB (ff_hot)     | 17.5 dB      | 18.31 dB (ss_cold)     | at least 10 dB                | yes | emmlna_stage2 |
+| S22 of the whole chain, 3.1 to 5 GHz, with the output buffer drawn and extracted                              | -21.77 dB (ss_cold)   | -19.57 dB    | -15.33 dB (ff_cold)    | at most -8 dB                 | yes | emmlna_buffer |
 
 ### 4.2 Mismatch rows
 
-The S21 and NF rows are also run with 10 fixed-seed mismatch samples at tt. The table gives the least and
-greatest sample of each.
+The S21 row is also run with 10 fixed-seed mismatch samples at tt, and the NF row with 10 at tt and 10 at
+ff_hot. The table gives the least and greatest sample of each.
 
-| Row                                             | Samples | Least    | Greatest | Limit          | Met | Run    |
-|-------------------------------------------------|---------|----------|----------|----------------|-----|--------|
-| S21, 3.1 to 5 GHz, 10 mismatch samples          | 10      | 17.38 dB | 18.73 dB | at least 10 dB | yes | emmlna |
-| Noise figure, 3.1 to 5 GHz, 10 mismatch samples | 10      | 3.335 dB | 3.58 dB  | at most 5 dB   | yes | emmlna |
+| Row                                                                                    | Samples | Least    | Greatest | Limit          | Met | Run    |
+|----------------------------------------------------------------------------------------|---------|----------|----------|----------------|-----|--------|
+| S21, 3.1 to 5 GHz, 10 mismatch samples                                                 | 10      | 16.39 dB | 17.4 dB  | at least 10 dB | yes | emmlna |
+| Noise figure, 3.1 to 5 GHz, 10 mismatch samples at tt and at ff_hot, where it is worst | 20      | 3.53 dB  | 4.556 dB | at most 5 dB   | yes | emmlna |
 
 ### 4.3 Stretch rows
 
@@ -151,9 +154,9 @@ The stretch rows of the specification are printed and gate nothing.
 
 | Row                | Least               | Typical   | Greatest            | Limit          | Met | Run    |
 |--------------------|---------------------|-----------|---------------------|----------------|-----|--------|
-| s11_stretch        | -9.516 dB (ff_cold) | -9.002 dB | -7.649 dB (ff_hot)  | at most -10 dB | no  | emmlna |
-| s22_stretch        | -21.24 dB (ss_cold) | -19.68 dB | -16.35 dB (ff_cold) | at most -10 dB | yes | emmlna |
-| nf_typical_stretch | one corner          | 3.444 dB  | one corner          | at most 4 dB   | yes | emmlna |
+| s11_stretch        | -9.869 dB (ff_cold) | -8.546 dB | -7.601 dB (ss_cold) | at most -10 dB | no  | emmlna |
+| s22_stretch        | -21.02 dB (ss_cold) | -19.13 dB | -15.21 dB (ff_cold) | at most -10 dB | yes | emmlna |
+| nf_typical_stretch | one corner          | 3.653 dB  | one corner          | at most 4 dB   | yes | emmlna |
 
 ## 5 Typical curves
 
@@ -165,7 +168,7 @@ stages extracted and the bias block from its schematic:
 P1dB at 4 GHz at tt and ss_cold, swept with a settled tone (p1db_settled bench, 200 ns a level) beside the
 burst sweep of the p1db bench, with the three stages extracted and the bias block from its schematic
 (`make p1db-settled`, recorded in doc/p1db_settled.csv). The settled tone compresses later than the 4 ns
-bursts from the operating point: -20.56 against -21.27 dBm at tt and -22.52 against -23.19 dBm at ss_cold.
+bursts from the operating point: -19.66 against -20.73 dBm at tt and -20.51 against -21.79 dBm at ss_cold.
 The p1db row is judged on the bursts, the lower figure.
 
 ![Settled P1dB sweep beside the burst figure](plots/p1db_settled.png)
@@ -196,7 +199,7 @@ edge, where S11 was worst. The same trade is made in *Design of a UWB Low-Noise 
 Passive UHF Tag with Energy Harvesting for Sensing and Monitoring of Vital Signs* (master's dissertation,
 2024), section 2.4.2.1, where feedback gives a wideband match with less input inductance and so less noise
 from low-Q on-chip coils. Rf's noise is the largest share after M1's at the hot corners, so Rf is as high as
-the match allows. S11 is at most -7.649 dB at ff_hot and the noise figure at most 4.978 dB at ff_hot.
+the match allows. S11 is at most -7.601 dB at ss_cold and the noise figure at most 4.706 dB at ss_hot.
 
 ### 6.2 Upper band edge at 5 GHz
 
@@ -206,20 +209,20 @@ receiver clear of the crowded 5 to 6 GHz WLAN band, whose narrowband transmitter
 impulse-radio signal. The dissertation cited in 6.1 names 5 to 6 GHz as the band where other protocols
 interfere most (section 2.4.2.3), and the impulse receivers that it surveys work from 3 to 5 GHz (section
 2.3.2). S21 is still held up to about 7 GHz by Lp2, because the monocycle's spectrum reaches past the band
-and its output peak must stay within 1.5 dB of the S21 prediction. That error is at worst -0.5365 dB at ss_cold.
+and its output peak must stay within 1.5 dB of the S21 prediction. That error is at worst -1.02 dB at ss_cold.
 
 ### 6.3 Current-reuse stage
 
 Stage 2 stacks the PMOS M3 over the NMOS M4, so both carry the same 1.5 mA and their transconductances add.
 The stage gets two devices' gain from one current, which matters because supply power is limited to 24 mW
-at tt and stands at 23.04 mW (startup bench). Rf2-Cf2 shunt feedback sets a modest, flat gain, and
+at tt and stands at 23.26 mW (startup bench). Rf2-Cf2 shunt feedback sets a modest, flat gain, and
 the stage is sized near gm/Id 10 so that its input capacitance on OUT1 stays small. M4 is an nfet_01v8_lvt,
 as the specification allows where headroom needs it, and M3 biases itself from OUT2 through Rls with a level
 shift, so OUT2 stays high enough for M4 at ss_cold. VB2 comes from a replica of the whole M3 over M4 stack
 with an lvt copy of M4, because a replica of the wrong device would let M4 take 8 to 18 mA (design review,
 finding R4). The dissertation cited in 6.1 describes current reuse as a way to add gain without much more
 power, used beside another stage rather than alone (section 2.4.2.7). With stage 2 alone extracted, S21 is at least
-13.88 dB at ff_hot (signoff run of signoff/emmlna_stage2.toml).
+15.07 dB at ff_hot (signoff run of signoff/emmlna_stage2.toml).
 
 ### 6.4 The lvt follower and its series resistor
 
@@ -229,21 +232,25 @@ half-cycle at -24 dBm (design review, finding R6). M5 is therefore an nfet_01v8_
 0.77 V at ss_cold (diag bench, schematic). The follower alone has 19 to 32 ohm of output resistance, which
 would leave S22 between -7 and -13 dB (design review, finding m8), so Rs of about 28 ohm sits ahead of Cout.
 Rs is four wide res_high_po legs in parallel, because one leg's head resistance alone is near 60 ohm. S22 is
-at most -16.35 dB at ff_cold and input P1dB at least -23.19 dBm at ss_cold.
+at most -15.21 dB at ff_cold and input P1dB at least -21.79 dBm at ss_cold.
 
-### 6.5 The cascode mirror and its replicas
+### 6.5 The cascode mirror, its replicas and stage 1's reference
 
 The 100 uA reference current into IREF biases all three stages through one replica block. Each bias voltage
-comes from a replica that is one finger of the device it biases, with that device's finger width, length and
-drain voltage, so M1 copies IREF 56 times. Replicas of another finger width drifted by up to 30% against
-their devices over the corners (design notes, section 7.1). With unit-finger replicas M1 carries 56.3 to
-61.5 times IREF over the corners (operating-point deck at the five locked corners, schematic). M1c's gate is
-fed from a wide-swing cascode bias that holds M1's drain near 0.35 V whatever the supply, and leaves the IREF
-pin well below the 1.1 V that a real current source from VDD allows. VB2 is held by a feedback loop whose
-phase margin is at least 52.58 deg at ss_hot (loop bench). Every bias gate inside a stage has
-a local MIM bypass, so cascode and sink gates are RF grounds (design review, finding R2), and every bias RC
-lies between 10 and 25 ns. The supply current settles within 1% in 793.3 ns at ss_cold after the
-supply ramp (startup bench).
+comes from a replica built of fingers of the device it biases, with that device's finger width, length and
+drain voltage. Replicas of another finger width drifted by up to 30% against their devices over the corners
+(design notes, section 7.1). The IREF pin sets the PMOS master of stage 2, the buffer and the cascode bias.
+Supply power is bounded at tt alone, while the noise figure is worst at the hot corners, so M1's reference
+adds the current of a PTAT core (two weak-inversion devices one against four over a res_high_po) to a share
+of the master. M1 then carries 5.6 mA at tt, 6.5 mA at ff_hot and 6.9 mA at ss_hot, and 4.8 mA at ss_cold
+(diag bench, schematic). The master's injection keeps the core out of its off state whenever IREF flows, and
+every branch is off with IREF absent. M1c's gate is fed from a wide-swing cascode bias that holds M1's drain
+near 0.43 V at tt whatever the supply, and leaves the IREF pin well below the 1.1 V that a real current
+source from VDD allows. VB2 is held by a feedback loop whose phase margin is at least
+52.38 deg at ss_hot (loop bench). Every bias gate inside a stage has a local MIM bypass, so
+cascode and sink gates are RF grounds (design review, finding R2), and each bias feed takes at least 37 dB
+off the bias block's noise at 3.1 GHz (design notes, section 12.8). The supply current settles within 1% in
+738.8 ns at ss_cold after the supply ramp (startup bench).
 
 ### 6.6 Coils with a Q of 10 outside the core
 
@@ -264,9 +271,9 @@ own noise figure (section 5.0.1). The coils are listed below.
 
 Capacitors are cap_mim_m3_1 and resistors res_high_po, as the specification asks. Each MIM's bottom plate,
 with its capacitance to the substrate, is placed on the node that suffers least from it: the 50 ohm side of
-Cin, the gate side of Cf, and SO for Cout. Even so, Cin's bottom plate on RFIN (44 fF) and the gate node G1
-(47 fF) took most of the 0.09 to 0.19 dB that drawing stage 1 added to the noise figure (design notes,
-section 8.1, signoff run of signoff/emmlna_stage1.toml). res_high_po has 325 ohm per square and moves by
+Cin, the FB side of Cf, away from the gate, and SO for Cout. Even so, Cin's bottom plate on RFIN (45 fF) and
+the gate node G1 (43 fF to VSS, a third of it the gate bars) cost about 0.4 dB of noise figure at ss_hot
+against the schematic (design notes, section 12.1, sp bench of signoff/emmlna_stage1.toml). res_high_po has 325 ohm per square and moves by
 about 14% at the resistor corners. A drawn one comes in five widths only (0.35, 0.69, 1.41, 2.85 and
 5.73 um), and its head resistance dominates small values, which is why Rs is four legs. res_xhigh_po is not
 used, because it loses its temperature coefficient in ngspice and can give a false operating point.
@@ -280,9 +287,9 @@ results of the same run.
 
 | Stage         | Area      | Wiring capacitance | DRC                | LVS                                |
 |---------------|-----------|--------------------|--------------------|------------------------------------|
-| emmlna_stage1 | 17485 um2 | 1249 fF            | pass, no violation | pass, 20 devices and 7 ports match |
-| emmlna_stage2 | 4912 um2  | 380.1 fF           | pass, no violation | pass, 11 devices and 5 ports match |
-| emmlna_buffer | 10202 um2 | 1004 fF            | pass, no violation | pass, 18 devices and 6 ports match |
+| emmlna_stage1 | 11904 um2 | 831.1 fF           | pass, no violation | pass, 14 devices and 7 ports match |
+| emmlna_stage2 | 5201 um2  | 428.8 fF           | pass, no violation | pass, 11 devices and 5 ports match |
+| emmlna_buffer | 10202 um2 | 1050 fF            | pass, no violation | pass, 18 devices and 6 ports match |
 
 The MIM banks take most of each stage.
 
@@ -292,31 +299,30 @@ The MIM banks take most of each stage.
 
 ![Buffer layout](plots/emmlna_buffer.png)
 
-The README (section 2, Results) compares each binding row at its worst corner on the schematic, without
-estimated wire loads, and on the extracted chain. Its extracted figures come from `signoff run
-signoff/emmlna.toml` and its schematic figures from `signoff sim signoff/emmlna.toml BENCH --schematic`, at
-the five locked corners. It reads as follows.
+The README (section 2, Results) gives each binding row at its worst corner on the extracted chain and, for
+the noise figure and S21, with the drawn gates' resistance from the rg bench. Both come from `signoff run
+signoff/emmlna.toml` at the five locked corners. It reads as follows.
 
-| Row                                         | Schematic, worst corner | Extracted, worst corner |
-|---------------------------------------------|-------------------------|-------------------------|
-| NF, 3.1 to 5 GHz                            | 4.85 dB, ff_hot         | 4.98 dB, ff_hot         |
-| S21, 3.1 to 5 GHz                           | 14.4 dB, ff_hot         | 13.9 dB, ff_hot         |
-| S11, 3.1 to 5 GHz                           | -6.70 dB, ff_hot        | -7.65 dB, ff_hot        |
-| S22, 3.1 to 5 GHz                           | -17.1 dB, ff_cold       | -16.4 dB, ff_cold       |
-| Input P1dB at 4 GHz                         | -23.1 dBm, ss_cold      | -23.2 dBm, ss_cold      |
-| Rollett K, 0.1 to 15 GHz                    | 10.1, ff_cold           | 15.6, ff_cold           |
-| mu, 0.1 to 15 GHz                           | 1.044, ff_cold          | 1.049, ff_cold          |
-| Monocycle peak against S21 at 4 GHz         | 1.06 dB, ff_cold        | -0.54 dB, ss_cold       |
-| 4 GHz tone gain, whole circuit in transient | 15.2 dB, ff_hot         | 14.5 dB, ff_hot         |
-| Supply current settled to 1% after the ramp | 765 ns, ss_cold         | 793 ns, ss_cold         |
-| Output with no input after start-up         | under 1e-6 mV           | under 1e-6 mV           |
-| VB2 replica loop phase margin               | 52.1, ss_hot            | 52.6, ss_hot            |
-| Supply power at tt                          | 23.04 mW                | 23.04 mW                |
-| S21, 10 mismatch samples at tt              | 17.2 dB                 | 17.4 dB                 |
-| NF, 10 mismatch samples at tt               | 3.48 dB                 | 3.58 dB                 |
-| Model S21 at 4 GHz against the transistors  | not run                 | 0.36 dB, ss_hot         |
+| Row                                         | Limit                      | Extracted, worst corner | With gate resistance |
+|---------------------------------------------|----------------------------|-------------------------|----------------------|
+| NF, 3.1 to 5 GHz                            | at most 5 dB               | 4.71 dB, ss_hot         | 4.79 dB, ss_hot      |
+| S21, 3.1 to 5 GHz                           | at least 10 dB             | 14.9 dB, ss_hot         | 14.9 dB, ss_hot      |
+| S11, 3.1 to 5 GHz                           | at most -7 dB              | -7.60 dB, ss_cold       | no rg row            |
+| S22, 3.1 to 5 GHz                           | at most -8 dB              | -15.2 dB, ff_cold       | no rg row            |
+| Input P1dB at 4 GHz                         | at least -24 dBm           | -21.8 dBm, ss_cold      | no rg row            |
+| Rollett K, 0.1 to 15 GHz                    | above 1                    | 19.7, ff_cold           | no rg row            |
+| mu, 0.1 to 15 GHz                           | above 1                    | 1.047, ff_cold          | no rg row            |
+| Monocycle peak against S21 at 4 GHz         | within 1.5 dB              | -1.02 dB, ss_cold       | no rg row            |
+| 4 GHz tone gain, whole circuit in transient | at least 10 dB             | 15.2 dB, ss_hot         | no rg row            |
+| Supply current settled to 1% after the ramp | at most 1000 ns            | 739 ns, ss_cold         | no rg row            |
+| Output with no input after start-up         | at most 10 mV peak to peak | under 1e-6 mV           | no rg row            |
+| VB2 replica loop phase margin               | at least 45 degrees        | 52.4, ss_hot            | no rg row            |
+| Supply power at tt                          | at most 24 mW              | 23.26 mW                | no rg row            |
+| S21, 10 mismatch samples at tt              | at least 10 dB             | 16.4 dB                 | no rg row            |
+| NF, 10 mismatch samples at tt and at ff_hot | at most 5 dB               | 4.56 dB, ff_hot         | no rg row            |
+| Model S21 at 4 GHz against the transistors  | within 1 dB                | -0.17 dB, ff_cold       | no rg row            |
 
-> Drawing the stages cost 0.13 dB of NF and 0.46 dB of S21 at ff_hot, and moved S11 there from -6.70 to -7.65 dB, because the drawn input's capacitance improves the match at the low band edge. NF at ff_hot meets its limit with 0.02 dB to spare, and misses the 4.6 dB that the design aimed for. The stretch rows stand as follows on the extracted chain: NF at tt 3.44 dB (at most 4 dB, met), S22 -16.4 dB (at most -10 dB, met), S11 -7.65 dB (at most -10 dB, missed at ff_hot).
+> NF is 4.36 dB at ff_hot (4.45 dB with gate resistance), where the previous release had 4.98 dB with no gate resistance counted, and ss_hot is now the worst corner. Under mismatch, 300 samples at ff_hot stay under 4.66 dB, while 3 of 100 samples at ss_hot, which the locked mismatch row does not run, exceed 5 dB (listed in `signoff/pending`). The stretch rows stand as follows: NF at tt 3.65 dB (at most 4 dB, met), S22 -15.2 dB (at most -10 dB, met), S11 -7.60 dB at ss_cold (at most -10 dB, missed). The margin work (finger width, gate bars, stage 1's reference, the match) is described in the design notes, section 12, with the 300-sample mismatch run at ff_hot.
 
 ## 8 The model
 
@@ -338,27 +344,29 @@ parameters. The fitted parameters are listed below, with the magnitude misfit of
 
 | Corner  | Gain at 4 GHz | Lower edge | Upper edge | Upper pole-pair Q | NF at 4 GHz | Input P1dB | Fit misfit, rms |
 |---------|---------------|------------|------------|-------------------|-------------|------------|-----------------|
-| tt      | 18.8 dB       | 69.74 MHz  | 6.145 GHz  | 1.523             | 3.161 dB    | -21.27 dBm | 0.3006 dB       |
-| ss_hot  | 16.45 dB      | 68.15 MHz  | 6.265 GHz  | 1.334             | 4.252 dB    | -19.48 dBm | 0.6748 dB       |
-| ss_cold | 20.28 dB      | 58 MHz     | 5.953 GHz  | 1.375             | 2.741 dB    | -23.19 dBm | 0.2274 dB       |
-| ff_cold | 17.84 dB      | 90.52 MHz  | 6.414 GHz  | 1.797             | 2.928 dB    | -20.05 dBm | 0.373 dB        |
-| ff_hot  | 14.55 dB      | 80.33 MHz  | 6.13 GHz   | 1.592             | 4.667 dB    | -18.81 dBm | 0.4204 dB       |
+| tt      | 17.83 dB      | 72.52 MHz  | 5.806 GHz  | 1.467             | 3.296 dB    | -20.73 dBm | 0.335 dB        |
+| ss_hot  | 15.44 dB      | 69.9 MHz   | 6.059 GHz  | 1.19              | 4.328 dB    | -18.99 dBm | 0.5954 dB       |
+| ss_cold | 18.11 dB      | 56.35 MHz  | 5.548 GHz  | 1.29              | 3.154 dB    | -21.79 dBm | 0.2502 dB       |
+| ff_cold | 17.43 dB      | 102 MHz    | 6.14 GHz   | 1.816             | 2.95 dB     | -19.62 dBm | 0.3848 dB       |
+| ff_hot  | 15.67 dB      | 92.66 MHz  | 5.969 GHz  | 1.571             | 3.989 dB    | -19.52 dBm | 0.4096 dB       |
 
 The model is compared with the transistors at 4 GHz on S21, which the locked row model_s21 holds within
 1 dB, and on the noise figure and input P1dB, which are printed only.
 
 | Corner  | S21, model | S21, transistors | S21 error   | NF, model | NF, transistors | P1dB, model | P1dB, transistors |
 |---------|------------|------------------|-------------|-----------|-----------------|-------------|-------------------|
-| tt      | 18.8 dB    | 18.75 dB         | 0.05079 dB  | 3.175 dB  | 3.161 dB        | -21.22 dBm  | -21.27 dBm        |
-| ss_hot  | 16.45 dB   | 16.09 dB         | 0.3621 dB   | 4.27 dB   | 4.252 dB        | -19.46 dBm  | -19.48 dBm        |
-| ss_cold | 20.27 dB   | 20.13 dB         | 0.1485 dB   | 2.759 dB  | 2.741 dB        | -23.09 dBm  | -23.19 dBm        |
-| ff_cold | 17.84 dB   | 17.93 dB         | -0.08867 dB | 2.936 dB  | 2.928 dB        | -20 dBm     | -20.05 dBm        |
-| ff_hot  | 14.55 dB   | 14.6 dB          | -0.04613 dB | 4.678 dB  | 4.667 dB        | -18.79 dBm  | -18.81 dBm        |
+| tt      | 17.83 dB   | 17.79 dB         | 0.04147 dB  | 3.311 dB  | 3.296 dB        | -20.69 dBm  | -20.73 dBm        |
+| ss_hot  | 15.44 dB   | 15.3 dB          | 0.1356 dB   | 4.352 dB  | 4.328 dB        | -18.95 dBm  | -18.99 dBm        |
+| ss_cold | 18.11 dB   | 18.02 dB         | 0.09461 dB  | 3.177 dB  | 3.154 dB        | -21.73 dBm  | -21.79 dBm        |
+| ff_cold | 17.43 dB   | 17.6 dB          | -0.1684 dB  | 2.957 dB  | 2.95 dB         | -19.59 dBm  | -19.62 dBm        |
+| ff_hot  | 15.67 dB   | 15.69 dB         | -0.02368 dB | 3.999 dB  | 3.989 dB        | -19.5 dBm   | -19.52 dBm        |
 
-The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.49 dB under its own
-S21 prediction at tt, against 0.23 dB for the transistors in the pulse bench; `make test` holds the two
+The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.93 dB under its own
+S21 prediction at tt, against 0.67 dB for the transistors in the pulse bench (`make model-pulse` on this
+release's sign-off run); `make test` holds the two
 within 0.5 dB on every run, with the parameters that the sign-off fits at tt. The model holds no pure delay,
-and its monocycle leads the transistors' by 55 ps at tt (emmlna design notes, section 11.3).
+and its monocycle led the transistors' by 55 ps at tt on the second release's netlists (emmlna design notes,
+section 11.3), which was not measured again on this release's.
 
 Records too long for CI run on the model, with the parameters that `make model` commits at its default
 corner (tt). The pulse train is 1000 monocycles of the pulse bench (10 mV peak incident wave), one every
@@ -371,26 +379,27 @@ writes them, and the table gives the command that made each.
 |---------------------------|--------|-------|----------------------------------|
 | pulses                    | 1000   | count | `make model-records PULSES=1000` |
 | pulse_in_peak_mv          | 10     | mV    | `make model-records PULSES=1000` |
-| out_peak_mean_mv          | 82.33  | mV    | `make model-records PULSES=1000` |
-| out_peak_sigma_mv         | 0.4207 | mV    | `make model-records PULSES=1000` |
-| out_peak_least_mv         | 80.97  | mV    | `make model-records PULSES=1000` |
-| out_noise_rms_mv          | 0.4579 | mV    | `make model-records PULSES=1000` |
-| peak_to_noise_db          | 45.09  | dB    | `make model-records PULSES=1000` |
-| iip3_dbm_at_40_dbm_a_tone | -12.32 | dBm   | `make model-records PULSES=1000` |
-| iip3_dbm_at_35_dbm_a_tone | -12.26 | dBm   | `make model-records PULSES=1000` |
-| iip3_dbm_at_30_dbm_a_tone | -12.08 | dBm   | `make model-records PULSES=1000` |
+| out_peak_mean_mv          | 69.99  | mV    | `make model-records PULSES=1000` |
+| out_peak_sigma_mv         | 0.3694 | mV    | `make model-records PULSES=1000` |
+| out_peak_least_mv         | 68.77  | mV    | `make model-records PULSES=1000` |
+| out_noise_rms_mv          | 0.3976 | mV    | `make model-records PULSES=1000` |
+| peak_to_noise_db          | 44.91  | dB    | `make model-records PULSES=1000` |
+| iip3_dbm_at_40_dbm_a_tone | -11.77 | dBm   | `make model-records PULSES=1000` |
+| iip3_dbm_at_35_dbm_a_tone | -11.72 | dBm   | `make model-records PULSES=1000` |
+| iip3_dbm_at_30_dbm_a_tone | -11.56 | dBm   | `make model-records PULSES=1000` |
 
 ## 9 Verification
 
 ### 9.1 Corners and mismatch
 
-Every binding row is judged at the five locked corners of section 3.1 on the extracted chain, and the S21 and
-NF rows also over 10 mismatch samples at tt (section 4). The crossings outside the locked corners are in
-section 3.2. The sp bench was also run with 300 mismatch samples outside CI, with the result quoted below.
+Every binding row is judged at the five locked corners of section 3.1 on the extracted chain, the S21 row
+also over 10 mismatch samples at tt and the NF row over 10 at tt and 10 at ff_hot (section 4). The crossings
+outside the locked corners are in section 3.2. The sp bench was also run with 300 mismatch samples at ff_hot
+outside CI, with the result quoted below.
 
 From the emmlna design notes, section 9 (Mismatch):
 
-> The sp bench was run with 300 fixed-seed mismatch samples at tt on the extracted chain (`make mismatch`). S21 has a mean of 18.19 dB, a sigma of 0.46 dB and a worst sample of 16.82 dB. NF has a mean of 3.44 dB, a sigma of 0.085 dB and a worst sample of 3.75 dB.
+> The sp bench was run with 300 fixed-seed mismatch samples at ff_hot, the corner where the locked mismatch row of NF is tightest, on the extracted chain of the third release (`signoff sim signoff/emmlna.toml sp --corner ff_hot --samples 300`, the command of `make mismatch CORNER=ff_hot`). NF has a mean of 4.37 dB, a sigma of 0.097 dB and a worst sample of 4.66 dB, and none of the 300 exceeds 5 dB (the second release had 40 and 53 of 100 over). S21 has a mean of 15.04 dB, a sigma of 0.41 dB and a worst sample of 13.48 dB.
 
 ### 9.2 Planted faults
 
@@ -400,8 +409,8 @@ drawn stage's fault in its layout script, so that each fault is simulated.
 
 | Fault                     | Configuration | Planted bug                                                          | Must fail | Result                                                                                                                                                                                                                         |
 |---------------------------|---------------|----------------------------------------------------------------------|-----------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| bias_loop_inputs_swapped  | emmlna        | The VB2 comparator's inputs are swapped.                             | spec:s21  | pass, caught by spec:s21: 1.167842 dB (at least 10) at ff_hot; 5 values from 1.1678 to 15.561, 4 outside                                                                                                                       |
-| lp2_digit_slipped         | emmlna        | Lp2 is typed as 30 nH in place of 3 nH.                              | spec:s21  | pass, caught by spec:s21: 2.29065 dB (at least 10) at ff_hot; 5 values from 2.2906 to 8.4189, 5 outside                                                                                                                        |
+| bias_loop_inputs_swapped  | emmlna        | The VB2 comparator's inputs are swapped.                             | spec:s21  | pass, caught by spec:s21: 0.3449794 dB (at least 10) at ss_cold; 5 values from 0.34498 to 14.916, 4 outside                                                                                                                    |
+| lp2_digit_slipped         | emmlna        | Lp2 is typed as 30 nH in place of 3 nH.                              | spec:s21  | pass, caught by spec:s21: 2.479163 dB (at least 10) at ff_hot; 5 values from 2.4792 to 5.2341, 5 outside                                                                                                                       |
 | stage1_vbc_bypass_undrawn | emmlna_stage1 | Stage 1's VBC bypass bank (XCbca and XCbcb, 2.5 pF) is left undrawn. | lvs       | pass, caught by lvs:emmlna_stage1: cap_mim_m3_1: 3 in the layout, 4 in the schematic (parallel ones as one); in the layout, port VBC lacks 1 cap_mim_m3_1 top plate; in the layout, port VSS lacks 1 cap_mim_m3_1 bottom plate |
 
 ### 9.3 Sign-off verdicts
@@ -411,7 +420,7 @@ pending list, and only SIGNOFF PASS is signed off.
 
 | Configuration | Verdict      | Passed                            | Open | Failed | Not applicable                                  |
 |---------------|--------------|-----------------------------------|------|--------|-------------------------------------------------|
-| emmlna        | SIGNOFF PASS | lock, spec, faults                | none | none   | logic, liberty, arcs, reference, rebuilt, goals |
+| emmlna        | SIGNOFF OPEN | lock, faults                      | spec | none   | logic, liberty, arcs, reference, rebuilt, goals |
 | emmlna_stage1 | SIGNOFF PASS | lock, drc, lvs, pex, spec, faults | none | none   | lef, rebuilt, goals                             |
 | emmlna_stage2 | SIGNOFF PASS | lock, drc, lvs, pex, spec         | none | none   | lef, rebuilt, goals, faults                     |
 | emmlna_buffer | SIGNOFF PASS | lock, drc, lvs, pex, spec         | none | none   | lef, rebuilt, goals, faults                     |
@@ -421,7 +430,20 @@ pending list, and only SIGNOFF PASS is signed off.
 Every item of the pending list is listed below with its reason. The figure is the worst one of the run for a
 row of the sign-off, and an item judged outside the sign-off gives its figure in the reason.
 
-| Item         | Reason                                                                                                                                                                                                                                                                     | Figure |
-|--------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------|
-| crossing_s11 | S11 misses at one crossing outside the locked corners: -6.92 dB (at most -7) at ff, 1.62 V, 85 C, resistors and capacitors high, on the three extracted stages (make crossings); three recorded attempts (emmlna design notes, section 7.5) traded it against NF at ff_hot | none   |
-| s11_stretch  | stretch row, gates nothing: S11 -7.65 dB at ff_hot against the stretch bar of -10 dB (signoff run signoff/emmlna.toml, three stages extracted); not pursued in this release                                                                                                | none   |
+| Item                   | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                 | Figure |
+|------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------|
+| s11_stretch            | stretch row, gates nothing: S11 -7.60 dB at ss_cold against the stretch bar of -10 dB (signoff run signoff/emmlna.toml, three stages extracted); Lg near 2.6 nH would meet it at about 0.3 dB of NF at ss_hot, so it was not pursued (emmlna design notes, section 12.4)                                                                                                                                                               | none   |
+| gate_resistance        | tool: the kit's MOS models carry no gate resistance (rgatemod 0) and the sign-off extracts capacitance only, so no locked row sees the drawn gates' resistance; the rg bench stands in (own rows rg_nf and rg_s21 in signoff/emmlna.toml, each finger's distributed gate resistance in series with its gate on the sign-off's netlist): worst NF 4.79 dB at ss_hot (signoff run signoff/emmlna.toml, rg bench, three stages extracted) | none   |
+| nf_mismatch_ss_hot     | NF under mismatch at ss_hot, a corner where the locked mismatch row does not run, misses in 3 of 100 samples: worst 5.11 dB, mean 4.73 dB, sigma 0.11 dB (signoff sim signoff/emmlna.toml sp --corner ss_hot --samples 100 --seed 7, three stages extracted), before the drawn gates' 0.09 dB; the levers tried trade it against S11 at ss_cold or M1's headroom (emmlna design notes, section 12.5)                                   | none   |
+| emmlna:spec:pd_current | not built yet: the power-down pin and its wake bench come with the next release step                                                                                                                                                                                                                                                                                                                                                   | none   |
+| emmlna:spec:wake       | not built yet: the power-down pin and its wake bench come with the next release step                                                                                                                                                                                                                                                                                                                                                   | none   |
+| emmlna:spec:hg_step    | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
+| emmlna:spec:hg_nf      | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
+| emmlna:spec:hg_s21     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
+| emmlna:spec:hg_s11     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
+| emmlna:spec:hg_s22     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
+| emmlna:spec:hg_k       | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
+| emmlna:spec:hg_mu      | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
+| emmlna:spec:hg_pulse   | not built yet: the pulse bench's high-gain run comes with the high-gain mode                                                                                                                                                                                                                                                                                                                                                           | none   |
+| emmlna:spec:hg_p1db    | not built yet: the p1db bench's high-gain run comes with the high-gain mode                                                                                                                                                                                                                                                                                                                                                            | none   |
+| emmlna_core            | not built yet: the drawn macro (bias block drawn, decoupling, package network) and its configuration, whose locked limits file is copied and not used yet                                                                                                                                                                                                                                                                              | none   |

@@ -277,7 +277,7 @@ block a schematic).
      - Covering test or run, status
    * - G1
      - NF at ff_hot under mismatch: 40 and 53 of 100 samples over 5 dB on two
-       seed sets; the locked mismatch row ran at tt only.
+       seed sets, and the locked mismatch row ran at tt only.
      - serious
      - nf_mismatch locked at tt and ff_hot. NF budgeted at the hot corners:
        fingers of 2.5 um, stage 1's reference from a PTAT core, M1's drain
@@ -286,15 +286,15 @@ block a schematic).
        (extracted). ``make mismatch CORNER=ff_hot``: mean 4.37 dB, sigma
        0.097 dB, worst 4.66 dB, none of 300 over 5 dB (design notes 9).
    * - G2
-     - Every RF finger was contacted at one end; M1's gate near 13 ohm, which
+     - Every RF finger was contacted at one end, so M1's gate was near 13 ohm, which
        the models (rgatemod 0) and the capacitance-only extraction do not see.
      - serious
      - RF devices redrawn with 2.5 um fingers and a poly bar with licons
        across both ends (M1 1.0 ohm, M1c 1.2, M3 1.9, M4 6.0, M5 1.8). The
-       rg bench adds each finger's resistance to the sign-off's netlist; the
+       rg bench adds each finger's resistance to the sign-off's netlist, and the
        gap in the sign-off stands in pending as a 'tool:' row.
      - rg bench rows rg_nf and rg_s21: NF 4.79 dB at ss_hot, 4.45 dB at
-       ff_hot (extracted); tests/gates.test holds the formula's known
+       ff_hot (extracted). tests/gates.test holds the formula's known
        answers.
    * - G3
      - The input resonated near 5.2 GHz behind Lg, so S11 read -6.70 dB at
@@ -313,21 +313,21 @@ block a schematic).
      - serious
      - Every path over 1 mA sized for 10 mA in stage 1, 3 mA in stage 2 and
        7 mA in the buffer, with 1.5 times margin aimed at.
-     - Path table in the design notes, 12.6; DRC and LVS of each stage
+     - Path table in the design notes, 12.6, and DRC and LVS of each stage
        (signoff run, kind analog).
    * - G5
-     - Stage 1's VSS was a small pin far from M1; the buffer's rings reached
+     - Stage 1's VSS was a small pin far from M1, and the buffer's rings reached
        VSS through li.
      - serious
-     - Wide VSS straps beside the sources carry the pins; every ring is tied
+     - Wide VSS straps beside the sources carry the pins, and every ring is tied
        by metal1.
-     - nf and s21 rows on the extracted stages; LVS of each stage.
+     - nf and s21 rows on the extracted stages, and LVS of each stage.
    * - G6
      - The 14.4 pF VB1 bypass bought nothing and took 46% of stage 1.
      - minor
      - Cut to 3.6 pF, stage 1 from 17,485 to 11,904 um2. The bias RC rule is
        now noise attenuation at 3.1 GHz and settling within the wake budget.
-     - startup and nf rows: settles in 739 ns at ss_cold (extracted); the
+     - startup and nf rows: settles in 739 ns at ss_cold (extracted), and the
        feeds' attenuation is in the design notes, 12.8.
    * - G7
      - The diag bench reported noise shares at 5 GHz only, while NF at ff_hot
@@ -339,7 +339,7 @@ block a schematic).
    * - G8
      - No figure said how out-of-band interferers are amplified.
      - minor
-     - The sp bench prints S21 at 2.44 and 5.5 GHz; the blocker sweep runs a
+     - The sp bench prints S21 at 2.44 and 5.5 GHz, and the blocker sweep runs a
        -20 dBm interferer at 2.4 GHz beside the 4 GHz tone.
      - Design notes 12.7: S21 14.5 to 17.6 dB at 2.44 GHz and 15.1 to 18.3 dB
        at 5.5 GHz over the corners (extracted), and ``make blocker``.
@@ -364,9 +364,9 @@ block a schematic).
    * - P2
      - The gate-resistance budget did not add up with one licon a finger end.
      - serious
-     - Fingers of 2.5 um and extra licon rows on the bars; the replicas follow
+     - Fingers of 2.5 um and extra licon rows on the bars. The replicas follow
        the new finger width as two fingers each.
-     - rg bench; the bias currents at every corner (diag bench, design notes
+     - rg bench, and the bias currents at every corner (diag bench, design notes
        12.3).
    * - P3
      - A fault in the bias schematic stops being simulated once the bias
@@ -393,7 +393,7 @@ block a schematic).
    * - p2
      - P1dB in high-gain mode would miss -24 dBm at ss_cold.
      - minor
-     - hg_p1db locked; printed as unmet after three attempts if so shown.
+     - hg_p1db locked, and printed as unmet after three attempts if so shown.
      - Not built yet: hg_p1db stands in pending. P1dB in normal mode is now
        -21.8 dBm at ss_cold (extracted), 1.4 dB better than before.
    * - p3

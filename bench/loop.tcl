@@ -48,20 +48,15 @@ run_post [info script] {
     set vdd [env_number SIGNOFF_VDD]
 
     write_file [file join $dir cells_open.spice] [open_loop $netlist]
-    write_file [file join $dir loop.sp] [string map [list @HEADER@ $header @VDD@ $vdd \
-                                                          @LEVELS@ [project_levels $root]] {emmlna loop bench: VB2 replica loop gain
+    set fields [list @HEADER@ $header @VDD@ $vdd @LEVELS@ [project_levels $root] \
+                     @REFERENCE@ [file join $root bench reference.spice]]
+    write_file [file join $dir loop.sp] [string map $fields {emmlna loop bench: VB2 replica loop gain
 .include @HEADER@
 .include cells_open.spice
 @LEVELS@
+.include @REFERENCE@
 Vdd    vdd    0      @VDD@
-* IREF from a 1:1 pfet_01v8 mirror of the bench's 100 uA, tied to VDD, so
-* the pin cannot rise past the supply. An ideal source let one mismatch
-* draw settle on a false operating point with the pin at kilovolts.
-Iref   pg      0      100u
-XPd    pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPo    iref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
+XIREF   iref   vdd    bench_iref
 Rsrc   rfin   0      50
 XDUT   rfin   rfout  iref  vdd 0  emmlna
 Rload  rfout  0      50

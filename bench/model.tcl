@@ -16,20 +16,10 @@ set sp_deck {emmlna model bench: S21 and noise of the transistors
 .include @HEADER@
 .include @NETLIST@
 @LEVELS@
+.include @REFERENCE@
 Vdd    vdd    0      @VDD@
-* IREF from a 1:1 pfet_01v8 mirror of the bench's 100 uA, tied to VDD, so
-* the pin cannot rise past the supply. An ideal source let one mismatch
-* draw settle on a false operating point with the pin at kilovolts.
-Iref   pg      0      100u
-XPd    pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPo    iref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-Irefn  pgn    0      100u
-XPdn   pgn    pgn    vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPon   irefn  pgn    vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
+XIREF   iref   vdd    bench_iref
+XIREFN  irefn  vdd    bench_iref
 
 * two-port copy, 50 ohm ports
 Vp1    rfin   0      dc 0 ac 1 portnum 1 z0 50
@@ -109,7 +99,8 @@ run_post [info script] {
     # Transistor runs
     # ------------------------------------------------------------------------
     write_file [file join $dir model_sp.sp] [string map [list @HEADER@ $header @NETLIST@ $netlist \
-        @LEVELS@ [project_levels $root] @VDD@ $vdd] $sp_deck]
+        @LEVELS@ [project_levels $root] @REFERENCE@ [file join $root bench reference.spice] \
+        @VDD@ $vdd] $sp_deck]
     run_ngspice $dir model_sp.sp model_sp.log
 
     write_file [file join $dir model_p1db.sp] \

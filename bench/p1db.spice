@@ -6,16 +6,10 @@ emmlna p1db bench: 4 GHz tone bursts stepped in input power
 * networks (10 to 25 ns) hold still within it, as they do under a UWB pulse.
 
 .include $ROOT/spice/emmlna.spice
+.include $ROOT/bench/reference.spice
 
 Vdd    vdd    0      {vdd}
-* IREF from a 1:1 pfet_01v8 mirror of the bench's 100 uA, tied to VDD, so
-* the pin cannot rise past the supply. An ideal source let one mismatch
-* draw settle on a false operating point with the pin at kilovolts.
-Iref   pg      0      100u
-XPd    pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPo    iref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
+XIREF   iref   vdd    bench_iref
 
 Vs     vs     0      dc 0 sin(0 1m 4e9)
 Rsrc   vs     rfin   50

@@ -8,16 +8,10 @@ emmlna p1db_settled bench: continuous 4 GHz tone stepped in input power
 * two 50 ns windows to show that it did (settle_drift_db).
 
 .include $ROOT/spice/emmlna.spice
+.include $ROOT/bench/reference.spice
 
 Vdd    vdd    0      {vdd}
-* IREF from a 1:1 pfet_01v8 mirror of the bench's 100 uA, tied to VDD, so
-* the pin cannot rise past the supply. An ideal source let one mismatch
-* draw settle on a false operating point with the pin at kilovolts.
-Iref   pg      0      100u
-XPd    pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPo    iref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
+XIREF   iref   vdd    bench_iref
 
 * tone of open-circuit amplitude v(env); the envelope is set in .control
 Venv   env    0      pwl(0 0 1n 0)

@@ -4,24 +4,14 @@ emmlna sp bench: S-parameters 0.1 to 15 GHz, noise figure 3.1 to 5 GHz
 * ============================================================================
 
 .include $ROOT/spice/emmlna.spice
+.include $ROOT/bench/reference.spice
 
 * ----------------------------------------------------------------------------
 * Supply and bench reference
 * ----------------------------------------------------------------------------
 Vdd    vdd    0      {vdd}
-* IREF from a 1:1 pfet_01v8 mirror of the bench's 100 uA, tied to VDD, so
-* the pin cannot rise past the supply. An ideal source let one mismatch
-* draw settle on a false operating point with the pin at kilovolts.
-Iref   pg      0      100u
-XPd    pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPo    iref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-Irefn  pgn    0      100u
-XPdn   pgn    pgn    vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPon   irefn  pgn    vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
+XIREF   iref   vdd    bench_iref
+XIREFN  irefn  vdd    bench_iref
 
 * ----------------------------------------------------------------------------
 * Two-port copy, 50 ohm ports

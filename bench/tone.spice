@@ -4,19 +4,13 @@ emmlna tone bench: whole circuit in transient, 4 GHz at -30 dBm
 * ============================================================================
 
 .include $ROOT/spice/emmlna.spice
+.include $ROOT/bench/reference.spice
 
 * ----------------------------------------------------------------------------
 * Supply, bench reference, 50 ohm source and load
 * ----------------------------------------------------------------------------
 Vdd    vdd    0      {vdd}
-* IREF from a 1:1 pfet_01v8 mirror of the bench's 100 uA, tied to VDD, so
-* the pin cannot rise past the supply. An ideal source let one mismatch
-* draw settle on a false operating point with the pin at kilovolts.
-Iref   pg      0      100u
-XPd    pg     pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
-XPo    iref   pg     vdd    vdd    sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4
-+      ad=2.9 as=4.35 pd=21.16 ps=31.74
+XIREF   iref   vdd    bench_iref
 
 * -30 dBm available: 20 mV open-circuit amplitude into 50 ohm
 Vs     vs     0      dc 0 sin(0 20m 4e9)

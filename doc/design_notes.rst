@@ -989,8 +989,9 @@ benches fed IREF from an ideal 100 uA source, and ngspice settled on a
 solution where the reference diode's cascode carried the current with its
 gate near 0.6 V and the pin floating far above the supply. No real source can
 reach it. Every bench now feeds IREF from a 1:1 pfet_01v8 mirror of the
-bench's 100 uA tied to VDD, as the startup bench already did, so the pin
-cannot pass the supply. The same sample then settles at 0.81 V on the pin
+bench's 100 uA tied to VDD (bench/reference.spice), as the startup bench
+already did with a ramped copy of its own, so the pin cannot pass the
+supply. The same sample then settles at 0.81 V on the pin
 and gives NF 4.45 dB (scratch rerun of its deck with the mirror in place).
 
 The RC change of 12.3 lifted M1R's drain by about 90 mV, which moved the

@@ -231,8 +231,9 @@ XM1B     M1B_D    VB1_INT  VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
 * ----------------------------------------------------------------------------
 * Output feeds
 * ----------------------------------------------------------------------------
-* VB1 about 1 kohm: with stage 1's 14.4 pF bypass near 14 ns, low enough
-* for M1's gate to settle in start-up
+* VB1 about 1 kohm: with stage 1's 3.6 pF bypass a 3.6 ns RC, 37 dB under the
+* bias block's noise at 3.1 GHz, and low enough for M1's gate to settle in
+* start-up
 XRO1     VB1_INT  VB1      VSS      sky130_fd_pr__res_high_po w=1.41 l=3.1
 
 * About 6 kohm each: with the 2.5 pF bypass in the stage, 12 to 20 ns over the corners

@@ -46,8 +46,9 @@ proc emmlna::bench::project_levels {root} {
 }
 
 # A plain bench deck made whole for a command bench: its include of the top
-# cell gives way to the header, the cells and the levels above them, and
-# {vdd} takes the corner's supply.
+# cell gives way to the header, the cells and the levels above them, {vdd}
+# takes the corner's supply, and $ROOT in its other includes the project's
+# root.
 proc emmlna::bench::standalone_deck {root deck header netlist vdd} {
     set lines [split [read_file $deck] \n]
     set body [list [lindex $lines 0] ".include $header" ".include $netlist" [project_levels $root]]
@@ -57,7 +58,7 @@ proc emmlna::bench::standalone_deck {root deck header netlist vdd} {
             incr found
             continue
         }
-        lappend body [string map [list "{vdd}" $vdd] $line]
+        lappend body [string map [list "{vdd}" $vdd {$ROOT} $root] $line]
     }
     if {$found != 1} {
         fail "$deck includes \$ROOT/spice/emmlna.spice $found times, not once"

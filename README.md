@@ -166,7 +166,7 @@ install when it is missing. `make layout-plots` uses KLayout's Python module (`$
 |------|---------|
 | spice/ | one block a file, the coil model, emmlna_core.spice and emmlna.spice |
 | layout/ | one Magic Tcl script a drawn stage, and the picture script |
-| bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, diag, p1db_settled, blocker) and the loop, model and rg benches' scripts |
+| bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, diag, p1db_settled, blocker), the bench reference source and the loop, model and rg benches' scripts |
 | model/ | the real-number model, its testbenches and the generated parameter header |
 | tcl/ | measurement library (emmlna::measure), the gate resistance step (emmlna::gates), the model fit (emmlna::model), the benches' post steps, the crossings sweep, the datasheet generator and the plot scripts |
 | signoff/ | sign-off configurations, the locked limits copies, the pending list |

@@ -322,7 +322,7 @@ signoff/emmlna.toml` at the five locked corners. It reads as follows.
 | NF, 10 mismatch samples at tt and at ff_hot | at most 5 dB               | 4.56 dB, ff_hot         | no rg row            |
 | Model S21 at 4 GHz against the transistors  | within 1 dB                | -0.17 dB, ff_cold       | no rg row            |
 
-> NF is 4.36 dB at ff_hot (4.45 dB with gate resistance), where the previous release had 4.98 dB with no gate resistance counted, and ss_hot is now the worst corner. Under mismatch, 300 samples at ff_hot stay under 4.66 dB, while 3 of 100 samples at ss_hot, which the locked mismatch row does not run, exceed 5 dB (listed in `signoff/pending`). The stretch rows stand as follows: NF at tt 3.65 dB (at most 4 dB, met), S22 -15.2 dB (at most -10 dB, met), S11 -7.60 dB at ss_cold (at most -10 dB, missed). The margin work (finger width, gate bars, stage 1's reference, the match) is described in the design notes, section 12, with the 300-sample mismatch run at ff_hot.
+> NF is 4.36 dB at ff_hot (4.45 dB with gate resistance), where the previous release had 4.98 dB with no gate resistance counted, and ss_hot is now the worst corner. Under mismatch, 300 samples at ff_hot stay under 4.66 dB, while 3 of 100 samples at ss_hot, which the locked mismatch row does not run, exceed 5 dB (`signoff sim` of the sp bench on the same extracted chain, design notes, sections 9 and 12.5, listed in `signoff/pending`). The stretch rows stand as follows: NF at tt 3.65 dB (at most 4 dB, met), S22 -15.2 dB (at most -10 dB, met), S11 -7.60 dB at ss_cold (at most -10 dB, missed). The margin work (finger width, gate bars, stage 1's reference, the match) is described in the design notes, section 12, with the 300-sample mismatch run at ff_hot.
 
 ## 8 The model
 

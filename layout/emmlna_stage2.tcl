@@ -25,7 +25,7 @@ set finger_w        2.5
 set m3_nf           56
 set m4_nf           18
 set mls_w           0.84
-set rf2_l           0.6
+set rf2_l           1.2
 set rls_l           19
 set rb4_l           11
 

@@ -120,9 +120,11 @@ XMSNKC   OUT2_REF VBC_INT  SINK_M   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
 XMSNK    SINK_M   IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1
 +        ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* MPD 24 units: 165 uA, two M4 fingers' share of 1.5 mA
-XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=192 l=1 nf=24
-+        ad=27.84 as=30.16 pd=198.96 ps=215.54
+* MPD 26 units: about 180 uA, two M4 fingers' share of 1.6 mA. Stage 2's
+* noise at 5 GHz falls with its current, and 26 units is what the power at
+* tt leaves.
+XMPD     M4R_D    PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=208 l=1 nf=26
++        ad=30.16 as=32.48 pd=215.54 ps=232.12
 
 * M4R: two M4 fingers of 2.5 um, lvt
 XM4R     M4R_D    VB2_INT  VSS      VSS  sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2
@@ -212,13 +214,15 @@ XMPI     CG_A     PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
 * M1B carries the master's share and the core's, so M1 carries their sum
 * times half its finger count.
 
-* MPO 9 units: the core's current times 9
-XMPO     VB1_INT  CG_B     VDD      VDD  sky130_fd_pr__pfet_01v8 w=72 l=1 nf=9
-+        ad=11.6 as=11.6 pd=82.9 ps=82.9
+* MPO 10 units: the core's current times 10
+XMPO     VB1_INT  CG_B     VDD      VDD  sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10
++        ad=11.6 as=13.92 pd=82.9 ps=99.48
 
-* MPJ 2 units: the master's share, about 15 uA
-XMPJ     VB1_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
-+        ad=2.32 as=4.64 pd=16.58 ps=33.16
+* MPJ 1 unit: the master's share, about 7 uA. The core's share is PTAT, so
+* trading a master unit for a core unit raises M1 at the hot corners more
+* than at tt.
+XMPJ     VB1_INT  PGATE    VDD      VDD  sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
++        ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * M1BC W 3.2: M1c's current density, so M1B_D sits at M1's drain
 XM1BC    VB1_INT  VBC_INT  M1B_D    VSS  sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1

@@ -28,7 +28,7 @@ XRg1   VB1  G1    VSS  sky130_fd_pr__res_high_po w=0.35 l=5
 * Cascode pair
 * ----------------------------------------------------------------------------
 * M1 W 280: 112 fingers of 2.5 um, each pair copying the bias block's M1B, so
-* 5.6 mA at tt and up to 6.9 mA hot. More width bought under 0.05 dB of NF at
+* 5.56 mA at tt and up to 7.50 mA hot (ss, 85 C, 1.98 V). More width bought under 0.05 dB of NF at
 * the hot corners for 0.7 mW, and a wider M1's gate capacitance costs NF at
 * 5 GHz. Fingers are short and fed from both ends, so the drawn gate stays
 * within 1 ohm.
@@ -51,9 +51,9 @@ XCbcb  VBC  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * RL1 about 135 ohm: gain with Lp1 peaking, OUT1 near 1.04 V at tt, 0.79 V at ff_hot
 XRL1   OUT1 LP1   VSS  sky130_fd_pr__res_high_po w=5.73 l=1.1
 
-* Rf about 800 ohm: its noise share at the hot corners is the largest after
-* M1's, and Lg 2 nH keeps S11 matched with the input resistance it leaves
-XRf    OUT1 FB    VSS  sky130_fd_pr__res_high_po w=2.85 l=5.5
+* Rf about 830 ohm: its noise share at the hot corners is the largest after
+* M1's. Longer costs S11 at ss_cold, where Lg 2 nH leaves 0.7 dB of margin.
+XRf    OUT1 FB    VSS  sky130_fd_pr__res_high_po w=2.85 l=5.8
 
 * Cf 1 pF: DC block only, 51 ohm at 3.1 GHz against Rf's 800. Stage 1's DC
 * gain multiplies it on the gate during start-up, so it is kept small.

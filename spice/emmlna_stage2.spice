@@ -53,10 +53,11 @@ XMls   G3    VB2   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1
 * ----------------------------------------------------------------------------
 * Shunt feedback
 * ----------------------------------------------------------------------------
-* Rf2 about 420 ohm: sets A2 and flattens the output pole, and keeps the
-* chain's gain low enough for P1dB at ss_cold. Near 250 ohm it would load
-* OUT1 with Rf2 / (1 + A2), about 90 ohm, and cost more in A1 than it saves.
-XRf2   IN2   FB2   VSS  sky130_fd_pr__res_high_po w=1.41 l=0.6
+* Rf2 about 560 ohm: sets A2 and flattens the output pole. More A2 hides
+* stage 2's own noise, and the chain's gain is then held by P1dB at ss_cold
+* (0.8 dB of margin). Near 250 ohm it would load OUT1 with Rf2 / (1 + A2),
+* about 90 ohm, and cost more in A1 than it saves.
+XRf2   IN2   FB2   VSS  sky130_fd_pr__res_high_po w=1.41 l=1.2
 
 * Cf2 1 pF: DC block only; bottom plate on OUT2, away from IN2
 XCf2   FB2   OUT2  sky130_fd_pr__cap_mim_m3_1 w=25 l=20

@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 IVERILOG := iverilog -g2012
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps sim p1db pulse tone startup loop rg diag layout pex layout-plots crossings mismatch \
+.PHONY: all deps sim p1db pulse tone startup late loop rg diag layout pex layout-plots crossings mismatch \
         plots-corners p1db-settled blocker \
         model model-records model-pulse test unit signoff datasheet clean
 
@@ -49,6 +49,10 @@ tone: deps
 
 startup: deps
 	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+# both supply ends, as its rows are judged
+late: deps
+	signoff sim $(CONFIG) late --corner $(CORNER)
 
 loop: deps
 	signoff sim $(CONFIG) loop --corner $(CORNER)

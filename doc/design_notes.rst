@@ -10,7 +10,8 @@ its fix. Sections 2 to 6 cover the first cut, whose figures come from the
 schematic with estimated wire loads. Sections 7 to 9 cover closing the corners
 and drawing the three signal stages, section 10 the planted faults,
 section 11 the real-number model and section 12 the margin work of the third
-release (gate resistance, the noise figure at the hot corners, current paths).
+release (gate resistance, the noise figure at the hot corners, current paths,
+the off state without a reference).
 Sections 2 to 11 keep the figures of their own releases. Every figure names
 the run that made it and its netlist: "schematic" for the SPICE netlists (the
 drawn stages' without estimated wire loads, the bias block's with them),
@@ -767,8 +768,9 @@ ss_cold and ff_cold (diag bench, schematic, after the master's change of
 12.10). Raising stage 2's current by 15%
 as well gave only -0.05 dB at ff_hot (schematic) and was not taken. The core
 holds no second state while IREF flows, because the master's injection keeps
-it out of the off state, and it is off with IREF absent. Its start-up is
-shown by the startup rows.
+it out of the off state, and its start-up is shown by the startup rows. With
+IREF absent the core was not off. It started from junction leakage and
+pulled VB1 to VDD, and the holds of section 12.11 now keep it off.
 
 12.4 Match and feedback resistor
 --------------------------------
@@ -959,7 +961,8 @@ its corner at 44 MHz, 37 dB under the bias block's noise at 3.1 GHz, and a
 corner near 11 MHz (49 dB at 3.1 GHz) and 15 ns. M1's gate sits behind Rg1
 (5 kohm) on Cin and the Miller-multiplied Cf, which is the slowest node of
 start-up (section 3.3): the supply current settles in 739 ns at ss_cold
-(signoff run, startup bench, extracted).
+(signoff run, startup bench, extracted). With IREF absent VB1 rests 0.26 to
+0.39 V under its operating value (section 12.11), so G1 starts near its bias.
 
 12.9 Drawing failures
 ---------------------
@@ -999,3 +1002,180 @@ master's input device MMN about 0.2 V under it and dropped the master from
 90 to 83 uA at tt (diag bench, schematic), taking stage 2 to 1.35 mA and the
 buffer's sink to 4.7 mA. MPD went from 22 to 24 units and MPN from 17 to 19,
 which brought them back to 1.46 and 5.24 mA at tt.
+
+12.11 Off state and a late reference
+------------------------------------
+
+With IREF absent the bias block now sits in a defined off state. MDET, on
+the IREF pin, pulls REF_OFF low against the pull-up MDETP only while the
+reference flows, and an inverter makes REF_ON. While REF_OFF is high, PMOS
+holds keep PGATE and CG_B at VDD, NMOS holds keep CG_A, VBC, VBN, VBNC and
+M4R's drain at VSS, and MHI keeps the pin itself at VSS. The arriving
+reference overrides MHI, which sinks 1.6 to 3.1 uA at 0.4 V on the pin.
+REF_OFF falls with the pin at 0.51 to 0.64 V (DC sweep of the bias block
+alone, scratch), while the pin sits at 0.80 to 0.89 V with IREF flowing (diag
+bench, schematic). VB1 rests on M1B, which MH1 connects past M1BC and MF1
+feeds with 0.3 to 0.9 uA. With IREF flowing every hold is off.
+
+The late bench (bench/late.spice) ramps VDD in 100 ns with IREF absent,
+waits 200 us, which outlasts the slowest start of a free core, ramps the
+bench's 100 uA in from 200.1 to 200.2 us and runs to 205 us. It prints the
+supply current over the last microsecond before the reference
+(idd_off_ua) and the peak of M1's current, taken in the Lp1 coil, after the
+reference over its mean in the last microsecond (m1_overshoot). The table
+gives both at every locked corner and supply end, before and after the
+change (``signoff sim signoff/emmlna.toml late --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, extracted). An overshoot of 1.000
+means that M1's current rose without passing its settled value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 16 16 14 14 16
+
+   * - Corner
+     - VDD (V)
+     - Off current, released (uA)
+     - Off current, now (uA)
+     - Overshoot, released
+     - Overshoot, now
+     - M1 settled, now (mA)
+   * - tt
+     - 1.62
+     - 13.9
+     - 0.35
+     - 1.92
+     - 1.000
+     - 5.24
+   * - tt
+     - 1.98
+     - 16.7
+     - 0.79
+     - 2.23
+     - 1.000
+     - 5.60
+   * - ss_hot
+     - 1.62
+     - 20.0
+     - 0.30
+     - 1.64
+     - 1.000
+     - 6.50
+   * - ss_hot
+     - 1.98
+     - 21.3
+     - 0.64
+     - 1.93
+     - 1.000
+     - 6.89
+   * - ss_cold
+     - 1.62
+     - 12.3
+     - 0.30
+     - 2.07
+     - 1.000
+     - 4.40
+   * - ss_cold
+     - 1.98
+     - 12.2
+     - 0.72
+     - 2.42
+     - 1.000
+     - 4.69
+   * - ff_cold
+     - 1.62
+     - 15.0
+     - 0.40
+     - 1.98
+     - 1.000
+     - 5.76
+   * - ff_cold
+     - 1.98
+     - 16.2
+     - 0.92
+     - 2.29
+     - 1.000
+     - 6.22
+   * - ff_hot
+     - 1.62
+     - 19.3
+     - 0.52
+     - 1.65
+     - 1.000
+     - 6.69
+   * - ff_hot
+     - 1.98
+     - 20.9
+     - 1.05
+     - 1.92
+     - 1.000
+     - 7.15
+
+In the released block the core started from junction leakage, and with VBC
+absent M1BC was off, so MPO pulled VB1 and G1 to VDD. When IREF came, VBC rose
+within about 15 ns while G1 needed Rg1's 85 ns time constant to come down,
+and M1 peaked at 14.2 mA at ff_cold and 1.98 V. The master also leaked with
+its gates low: PGATE sat 0.39 V under VDD at ff_hot and 1.98 V and VBN_INT
+at 0.41 V (scratch run of the late deck with these nets saved). The block
+reached its present form in three steps, each run as a scratch copy of the
+late deck with the bias block swapped:
+
+1. Holds on PGATE, the core, VB1, VBC, VBN and VBNC, with VB1 held at VSS,
+   gave an overshoot of 1.000 and an off current of at most 0.19 uA (ff_hot,
+   1.98 V). The IREF pin floated at 0.31 V at ff_hot, however, close to the
+   detector's trip, so MHI was added. At L 20 it stopped the transient at
+   its first time point at ss, and it is L 16 as MLEAK is.
+2. At ss_cold and 1.62 V the off current was 0.85 uA. M4R's drain floated at
+   0.68 V and turned MCA on, and MCB, with OUT2_REF at 1.41 V, conducted in
+   reverse from TAIL into COMP_OUT and MLEAK. MHD holds M4R's drain at VSS,
+   and the comparator then draws nothing.
+3. VB1 rests on M1B in place of VSS. This is the state that the power-down
+   pin will also use, and G1 must charge through Rg1 on every wake within the
+   500 ns budget. Held at VSS, G1 starts 0.82 to 0.88 V under its bias. On
+   M1B it starts 0.26 to 0.39 V under, for at most 0.86 uA more off current
+   (1.05 against 0.19 uA at ff_hot, 1.98 V). In the late bench M1 settles
+   within 1% of its current 58 to 122 ns sooner after the reference (631 to
+   967 ns with VB1 at VSS, scratch; 570 to 851 ns now, extracted), so the
+   rest on M1B was kept. The off current keeps under a quarter of its 5 uA
+   bound at every corner.
+
+The other rows stand as before, and M1's current is unchanged, because the
+holds carry no current with IREF flowing. The table gives the figures
+before and after the change from ``signoff sim`` of each bench (extracted,
+the diag bench on the schematic), except the released settling at ss_cold,
+which comes from the release's signoff run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Corner
+     - Released
+     - Now
+   * - Supply current settled after the ramp (startup)
+     - ss_cold
+     - 739 ns
+     - 738.9 ns
+   * - Supply current settled after the ramp (startup)
+     - tt
+     - 582.9 ns
+     - 582.9 ns
+   * - Supply power (startup)
+     - tt
+     - 23.262 mW
+     - 23.263 mW
+   * - Output peak to peak, no input (startup)
+     - ss_cold
+     - under 1e-6 mV
+     - 2.7e-7 mV
+   * - VB2 loop phase margin (loop)
+     - ss_hot
+     - 52.38 deg
+     - 52.33 deg
+   * - M1's current (diag)
+     - tt, ff_hot, ss_hot, ss_cold, ff_cold
+     - 5.44, 6.39, 6.81, 4.69, 5.88 mA
+     - 5.44, 6.39, 6.81, 4.69, 5.88 mA
+
+The late bench caps its step at 10 ns, since it carries no RF, and one run
+takes about 45 s of CPU time in ngspice.

@@ -182,7 +182,9 @@ XMLEAK   VB2_INT  VDD      VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=
 * res_high_po. Most of M1's reference comes from here, so stage 1 gains
 * current at the hot corners, where its noise figure is worst, and keeps its
 * current at tt. The injection from the master holds the core out of its off
-* state whenever IREF flows, so it needs no start-up circuit.
+* state whenever IREF flows, so it needs no start-up circuit. With IREF absent
+* the holds below keep it off, because it would otherwise start from junction
+* leakage within 1.4 to 157 us.
 
 * MA W 80 L 0.5: weak inversion at 8 uA
 XMA      CG_A     CG_A     VSS      VSS  sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16
@@ -229,6 +231,67 @@ XM1B     M1B_D    VB1_INT  VSS      VSS  sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2
 +        ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * ----------------------------------------------------------------------------
+* Off state with IREF absent
+* ----------------------------------------------------------------------------
+* REF_OFF is high while the IREF pin stays low. It holds PGATE and CG_B at
+* VDD and the core's and the outputs' NMOS gates at VSS, so the block draws
+* only leakage. VB1 then rests on M1B at under 1 uA, 0.26 to 0.39 V below its
+* operating value, so M1's gate starts near its bias when the reference comes.
+* Without these holds the core started on its own, MPO pulled VB1 to VDD, and
+* M1 took up to 2.4 times its current when IREF arrived late.
+
+* MDET W 2 L 0.5: trips with the pin at 0.51 to 0.64 V, at least 0.19 V
+* under the pin's 0.80 to 0.89 V with IREF flowing
+XMDET    REF_OFF  IREF     VSS      VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++        ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MDETP W 0.42 L 20: 0.3 to 0.9 uA pull-up, which MDET overrides
+XMDETP   REF_OFF  VSS      VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MINVN, MINVP: minimum inverter for the PMOS holds
+XMINVN   REF_ON   REF_OFF  VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMINVP   REF_ON   REF_OFF  VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++        ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* MHI W 0.42 L 16: holds the pin at VSS against the source's leakage, which
+* left it at 0.31 V at ff_hot. It sinks 1.6 to 3.1 uA at 0.4 V, so an
+* arriving reference overrides it. At L 20 the transient stopped at its first
+* time point at ss.
+XMHI     IREF     REF_OFF  VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MHP, MHB: minimum, they carry no current in either state
+XMHP     PGATE    REF_ON   VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHB     CG_B     REF_ON   VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* NMOS holds W 0.42 L 0.5: no current when on, and L 0.5 keeps their leakage
+* off the bias nodes when off. MHD keeps the comparator's mirror off, which
+* otherwise ran 0.4 uA through MCA and a reversed MCB into MLEAK at ss_cold.
+XMHA     CG_A     REF_OFF  VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHC     VBC_INT  REF_OFF  VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHD     M4R_D    REF_OFF  VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN     VBN_INT  REF_OFF  VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHNC    VBNC_INT REF_OFF  VSS      VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MH1 W 0.42 L 0.5: bypasses M1BC, whose gate is held low, so M1B is VB1's
+* diode in the off state
+XMH1     VB1_INT  REF_OFF  M1B_D    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* MF1 W 0.42 L 20: 0.3 to 0.9 uA into M1B, the rest current of VB1
+XMF1     VB1_INT  REF_ON   VDD      VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
++        ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
 * Output feeds
 * ----------------------------------------------------------------------------
 * VB1 about 1 kohm: with stage 1's 3.6 pF bypass a 3.6 ns RC, 37 dB under the
@@ -255,4 +318,6 @@ Cw_vbnc    VBNC_INT  VSS  10f
 Cw_pgate   PGATE     VSS  15f
 Cw_m4r     M4R_D     VSS  5f
 Cw_out2    OUT2_REF  VSS  5f
+Cw_off     REF_OFF   VSS  5f
+Cw_on      REF_ON    VSS  5f
 .ends emmlna_bias

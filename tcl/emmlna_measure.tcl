@@ -888,6 +888,57 @@ proc emmlna::measure::settle_time {times values final tolerance start} {
     return [expr {$last - $start}]
 }
 
+# Mean over [start, stop] of a record at any steps, linear between samples,
+# so the solver's long strides weigh by the time they cover. The record must
+# hold the whole span.
+proc emmlna::measure::span_mean {times values start stop} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        fail "span mean needs equal time and value lists of two samples or more"
+    }
+    if {!($start < $stop)} {
+        fail "span $start to $stop s is empty"
+    }
+    require_increasing $times time
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        fail "span $start to $stop s lies outside the record\
+              ([lindex $times 0] to [lindex $times end] s)"
+    }
+    set area 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t0 [lindex $times $index-1]
+        set t1 [lindex $times $index]
+        if {$t1 <= $start || $t0 >= $stop} {
+            continue
+        }
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        set low [expr {max($t0, $start)}]
+        set high [expr {min($t1, $stop)}]
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set at_low [expr {$v0 + $slope * ($low - $t0)}]
+        set at_high [expr {$v0 + $slope * ($high - $t0)}]
+        set area [expr {$area + 0.5 * ($at_low + $at_high) * ($high - $low)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Largest sample at or after start, as {value time}
+proc emmlna::measure::peak_from {times values start} {
+    if {[llength $times] != [llength $values]} {
+        fail "time and sample lists differ in length"
+    }
+    set peak ""
+    foreach time $times value $values {
+        if {$time >= $start && ($peak eq "" || $value > [lindex $peak 0])} {
+            set peak [list $value $time]
+        }
+    }
+    if {$peak eq ""} {
+        fail "no sample at or after $start s"
+    }
+    return $peak
+}
+
 # ----------------------------------------------------------------------------
 # Figures of the sp bench
 # ----------------------------------------------------------------------------

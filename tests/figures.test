@@ -522,6 +522,44 @@ test settle-none {no excursion after the ramp gives zero} -body {
 } -result {0.0 0.0}
 
 # ----------------------------------------------------------------------------
+# Means over spans and peaks of records at any steps
+# ----------------------------------------------------------------------------
+
+# Eleven samples of 1 over the first half and two of 3 over the second: the
+# span's mean is 2, where the samples' mean would be near 1.3.
+test span-mean-weighted {a span mean weighs each sample by the time it covers} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10 10.001 20}
+    set values {1 1 1 1 1 1 1 1 1 1 1 3 3}
+    rounded [span_mean $times $values 0 20] 4
+} -result 2
+
+test span-mean-ends {span ends between samples are interpolated} -body {
+    rounded [list [span_mean {0 10} {0 10} 2 4] [span_mean {0 10 20} {0 10 0} 5 15]] 6
+} -result {3 7.5}
+
+test span-mean-sign {a negative record gives a negative mean} -body {
+    rounded [span_mean {0 1 2} {-2e-6 -2e-6 -2e-6} 0.5 1.5] 6
+} -result -2e-06
+
+test span-mean-outside {a span beyond the record fails} -body {
+    list [failure {span_mean {0 1 2} {1 1 1} 1 3}] [failure {span_mean {0 1 2} {1 1 1} -1 1}] \
+         [failure {span_mean {0 1 2} {1 1 1} 1 1}] [failure {span_mean {0 1 2} {1 1} 0 1}]
+} -match glob -result {{span 1 to 3 s lies outside*} {span -1 to 1 s lies outside*}\
+    {span 1 to 1 s is empty} {span mean needs equal*}}
+
+test peak-from-order {the larger peak after the start wins in either order} -body {
+    list [peak_from {0 1 2 3 4} {9 1.3 1.5 1.0 1.0} 1] [peak_from {0 1 2 3 4} {9 1.5 1.3 1.0 1.0} 1]
+} -result {{1.5 2} {1.5 1}}
+
+test peak-from-dip {a dip below the rest is no peak} -body {
+    peak_from {0 1 2 3} {1.0 0.2 1.1 1.0} 0
+} -result {1.1 2}
+
+test peak-from-late {a start after the record fails} -body {
+    failure {peak_from {0 1 2} {1 2 3} 5}
+} -result {no sample at or after 5 s}
+
+# ----------------------------------------------------------------------------
 # Options and figure lines
 # ----------------------------------------------------------------------------
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# post.test           post steps of the five benches on synthetic records
+# post.test           post steps of the benches on synthetic records
 # ============================================================================
 
 package require tcltest 2.5
@@ -606,6 +606,136 @@ test post-startup-no-vdd {post_startup fails without SIGNOFF_VDD} -body {
 test post-no-run-folder {a post step fails without SIGNOFF_DIR} -body {
     lassign [post_with {SIGNOFF_DIR ""} post_tone.tcl $scratch] code output diagnostics
     list $code $output [string match {*SIGNOFF_DIR is not set} $diagnostics]
+} -result {1 {} 1}
+
+# ----------------------------------------------------------------------------
+# late bench
+# ----------------------------------------------------------------------------
+
+# The supply idles at 30 uA until 199.1 us, then at 1 uA for half a
+# microsecond in 5 ns steps and at 3 uA for the other half in one step, so
+# the last microsecond before the reference (200.1 us) averages 2 uA while
+# its samples average near 1 uA. After the reference the supply draws 12 mA,
+# and M1 rises to bumps of the given heights (times 6 mA) at the given
+# delays in 10 ns steps, each decaying with 100 ns, up to stop. Both currents
+# carry ngspice's sign, negative out of VDD.
+proc late_m1 {step bumps} {
+    set value 6e-3
+    foreach {height delay} $bumps {
+        set since [expr {$step - $delay}]
+        if {$since >= 0} {
+            set value [expr {$value + 6e-3 * ($height - 1) * exp(-$since / 10.0)}]
+        }
+    }
+    return $value
+}
+
+proc write_late {dir {bumps {1.5 20}} {stop 206e-6} {start 0}} {
+    set rows {}
+    for {set step 0} {$step <= 199} {incr step} {
+        lappend rows [list [expr {$step * 1e-6}] -30e-6 -1e-9]
+    }
+    for {set step 0} {$step <= 100} {incr step} {
+        lappend rows [list [expr {199.1e-6 + $step * 5e-9}] -1e-6 -1e-9]
+    }
+    lappend rows [list 199.6001e-6 -3e-6 -1e-9]
+    set count [expr {round(($stop - 200.1e-6) / 10e-9)}]
+    for {set step 0} {$step <= $count} {incr step} {
+        set supply [expr {$step == 0 ? -3e-6 : -12e-3}]
+        set m1 [expr {$step == 0 ? -1e-9 : -[late_m1 $step $bumps]}]
+        lappend rows [list [expr {200.1e-6 + $step * 10e-9}] $supply $m1]
+    }
+    set kept [lmap row $rows {
+        if {[lindex $row 0] < $start} continue
+        set row
+    }]
+    write_table [file join $dir late.dat] {time i(vdd) l.xdut.xlp1.l1#branch} $kept
+}
+
+# A bump of 1.5 at 200 ns leaves the 1% band (0.06 mA) 100 ln 50 = 391 ns
+# after its peak, so M1 settles 590 ns after the reference on the 10 ns grid.
+test post-late-values {late figures of a synthetic record} -body {
+    set dir [run_dir late]
+    write_late $dir
+    set figures [figures post_late.tcl $dir]
+    list [dict keys $figures] \
+        [near [dict get $figures idd_off_ua] 2.0 1e-3] \
+        [near [dict get $figures m1_overshoot] 1.5 1e-6] \
+        [near [dict get $figures m1_final_ma] 6.0 1e-6] \
+        [near [dict get $figures m1_peak_ma] 9.0 1e-6] \
+        [near [dict get $figures m1_peak_ns] 200 1e-3] \
+        [near [dict get $figures m1_settle_ns] 590 1e-3] \
+        [near [dict get $figures m1_drift_pct] 0 1e-6] \
+        [near [dict get $figures m1_off_ua] 0.001 1e-6] \
+        [near [dict get $figures idd_final_ma] 12.0 1e-6]
+} -result {{idd_off_ua m1_overshoot m1_final_ma m1_peak_ma m1_peak_ns m1_settle_ns m1_drift_pct\
+    m1_off_ua idd_final_ma} ok ok ok ok ok ok ok ok ok}
+
+test post-late-order {the higher of two bumps wins in either order} -body {
+    set results {}
+    foreach bumps {{1.3 10 1.5 150} {1.5 10 1.3 150}} {
+        set dir [run_dir late_order]
+        write_late $dir $bumps
+        set figures [figures post_late.tcl $dir]
+        lappend results [near [dict get $figures m1_overshoot] 1.5 1e-3]
+    }
+    set results
+} -result {ok ok}
+
+test post-late-dip {a dip under the settled current is no overshoot} -body {
+    set dir [run_dir late_dip]
+    write_late $dir {0.5 10 1.1 100}
+    near [dict get [figures post_late.tcl $dir] m1_overshoot] 1.1 1e-3
+} -result ok
+
+test post-late-sign {a record with both currents into VDD fails} -body {
+    set dir [run_dir late_sign]
+    write_late $dir
+    set path [file join $dir late.dat]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set rows [lmap line [lrange $lines 1 end] {
+        lassign $line time supply m1
+        list $time [expr {-$supply}] [expr {-$m1}]
+    }]
+    write_table $path {time i(vdd) l.xdut.xlp1.l1#branch} $rows
+    lassign [post post_late.tcl $dir] code output diagnostics
+    list $code $output [string match {*must both flow out of VDD} $diagnostics]
+} -result {1 {} 1}
+
+foreach {name stop start} {
+    ends-early   202e-6 0
+    starts-late  206e-6 199.5e-6
+} {
+    test post-late-$name "a record that $name fails" -body {
+        set dir [run_dir late_$name]
+        write_late $dir {1.5 20} $stop $start
+        lassign [post post_late.tcl $dir] code output diagnostics
+        list $code $output [string match {*does not hold*} $diagnostics]
+    } -result {1 {} 1}
+}
+
+test post-late-garbled {post_late fails on a garbled field} -body {
+    set dir [run_dir late_garbled]
+    write_late $dir
+    set channel [open [file join $dir late.dat] a]
+    puts $channel " 2.060100000e-04 -1.2e-02 -6.0e-0x"
+    close $channel
+    lassign [post post_late.tcl $dir] code output diagnostics
+    list $code $output [string match {*'-6.0e-0x' is not a finite number} $diagnostics]
+} -result {1 {} 1}
+
+test post-late-columns {post_late fails without the coil's current} -body {
+    set dir [run_dir late_columns]
+    write_table [file join $dir late.dat] {time i(vdd)} {{0 -1e-6} {206e-6 -12e-3}}
+    lassign [post post_late.tcl $dir] code output diagnostics
+    list $code $output [string match {*2 vectors*expected 3} $diagnostics]
+} -result {1 {} 1}
+
+test post-late-missing {post_late fails without late.dat} -body {
+    lassign [post post_late.tcl [run_dir late_missing]] code output diagnostics
+    list $code $output [string match {*late.dat: no such file} $diagnostics]
 } -result {1 {} 1}
 
 # ----------------------------------------------------------------------------

@@ -135,7 +135,7 @@ make sim CORNER=tt     # S11, S21, S22 and NF at one corner, curves in doc/plots
 make test              # tcltest cases, the layout, then signoff run on every configuration in signoff/
 ```
 
-`make p1db`, `make pulse`, `make tone`, `make startup`, `make loop` and `make rg` run one bench at
+`make p1db`, `make pulse`, `make tone`, `make startup`, `make late`, `make loop` and `make rg` run one bench at
 `CORNER`, and `make diag` prints every device's operating point and its noise share where the noise figure
 peaks, on the schematic. `make layout` draws the three stages into `build/layout/`, `make pex` extracts them
 and runs the sp bench on the chain that simulates them, and `make layout-plots` renders them into
@@ -167,7 +167,7 @@ install when it is missing. `make layout-plots` uses KLayout's Python module (`$
 |------|---------|
 | spice/ | one block a file, the coil model, emmlna_core.spice and emmlna.spice |
 | layout/ | one Magic Tcl script a drawn stage, and the picture script |
-| bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, diag, p1db_settled, blocker), the bench reference source and the loop, model and rg benches' scripts |
+| bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, late, diag, p1db_settled, blocker), the bench reference source and the loop, model and rg benches' scripts |
 | model/ | the real-number model, its testbenches and the generated parameter header |
 | tcl/ | measurement library (emmlna::measure), the gate resistance step (emmlna::gates), the model fit (emmlna::model), the benches' post steps, the crossings sweep, the datasheet generator and the plot scripts |
 | signoff/ | sign-off configurations, the locked limits copies, the pending list |

@@ -180,8 +180,10 @@ drain voltage. Replicas of another finger width drifted by up to 30% against the
 Supply power is bounded at tt alone, while the noise figure is worst at the hot corners, so M1's reference
 adds the current of a PTAT core (two weak-inversion devices one against four over a res_high_po) to a share
 of the master. M1 then carries 5.6 mA at tt, 6.5 mA at ff_hot and 6.9 mA at ss_hot, and 4.8 mA at ss_cold
-(diag bench, schematic). The master's injection keeps the core out of its off state whenever IREF flows, and
-every branch is off with IREF absent. M1c's gate is fed from a wide-swing cascode bias that holds M1's drain
+(diag bench, schematic). The master's injection keeps the core out of its off state whenever IREF flows. With
+IREF absent a detector on the pin holds every branch off, and the supply draws at most
+{{worst emmlna off_current}}. When IREF then arrives, the peak of M1's current over its settled value is
+{{worst emmlna late_overshoot}} (late bench, design notes, section 12.11). M1c's gate is fed from a wide-swing cascode bias that holds M1's drain
 near 0.43 V at tt whatever the supply, and leaves the IREF pin well below the 1.1 V that a real current
 source from VDD allows. VB2 is held by a feedback loop whose phase margin is at least
 {{worst emmlna bias_loop_margin}} (loop bench). Every bias gate inside a stage has a local MIM bypass, so

@@ -725,14 +725,21 @@ at tt, and the buffer's about 20 fF on G5.
 12.2 Finger width and the model's bins
 --------------------------------------
 
-The kit's nfet_01v8 models are binned by finger width, and 5 um lies on the
-edge between two bins. With the same current and total width, M1 in fingers
-of 2.5 um has 10% more gm than in fingers of 5 um at ff_hot (56.3 against
-51.4 mS at 5.5 mA, diag bench, schematic), and the chain's NF at ff_hot fell
-from 4.99 to 4.39 dB with stage 1's fingers alone changed (sp bench,
-schematic). This gain comes from the kit's bins and may not be seen on
-silicon to the same extent. The replicas in the bias block (M1R, MMN, M3R,
-M4R) follow the new finger width as two fingers each, so every copy ratio is
+With the same current and total width, M1 in fingers of 2.5 um has 10% more
+gm than in fingers of 5 um at ff_hot (56.3 against 51.4 mS at 5.5 mA, diag
+bench, schematic), and the chain's NF at ff_hot fell from 4.99 to 4.39 dB
+with stage 1's fingers alone changed (sp bench, schematic). The second
+release read this as a step at the edge of the kit's width bins, which is
+wrong. The bins join without a step. At ff and 85 C the 5 um fingers lose gm
+through ff's poly CD shift, which acts through the width terms of the 3 to 5
+and 5 to 7 um bins, while at ss and 85 C the order reverses: the review of
+the third release measured 280 um of nfet_01v8 at 6 mA, L 0.15 and Vds
+0.45 V on the kit's models with 54.2 mS in 2.5 um fingers, 56.3 mS at
+3.5 um and 59.1 mS at 5 um (59.0, 59.0 and 54.0 mS at ff and 85 C, and 4%
+less for 2.5 um than for 5 um at tt). The finger width chosen at ff_hot
+therefore costs gm at ss_hot, which is now the worst corner. Section 13.2
+weighs the width again there. The replicas in the bias block (M1R, MMN, M3R,
+M4R) follow the finger width as two fingers each, so every copy ratio is
 kept.
 
 12.3 Stage 1's reference
@@ -1179,3 +1186,152 @@ which comes from the release's signoff run.
 
 The late bench caps its step at 10 ns, since it carries no RF, and one run
 takes about 45 s of CPU time in ngspice.
+
+13 Noise margin at ss_hot with gate resistance
+==============================================
+
+At the end of the third release ss_hot was the worst corner: NF 4.71 dB on the
+extracted chain and 4.79 dB with the drawn gates' resistance (rg bench), and
+300 mismatch samples there on seed sets 2, 3 and 7 gave a sigma of 0.105 dB
+and 3 samples over 5 dB before the gate resistance's 0.085 dB. The aim of this
+release is a nominal NF with gate resistance of at most 4.50 dB at every
+corner, which leaves the 0.15 dB booked for the mode switches, the whole-core
+extraction and the package, the sample mean's 0.02 dB over nominal and three
+sigma under 5 dB. Figures marked extracted come from the chain with the three
+stages extracted and the bias block a schematic.
+
+13.1 Where the noise comes from
+-------------------------------
+
+NF peaks at 5 GHz at every corner on the extracted chain. A scratch copy of
+the sp bench's run at ss_hot, with the noise analysis writing every device's
+contribution at 3.1, 4.05 and 5 GHz and the extracted fingers summed by
+device, gives these terms of F - 1 at 5 GHz, where F - 1 is 1.93:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Source
+     - F - 1 term
+     - Share of output noise
+   * - M1
+     - 0.75
+     - 26%
+   * - Rf
+     - 0.32
+     - 11%
+   * - Stage 2 (M4, Rf2, M3)
+     - 0.37
+     - 13%
+   * - Lg's loss
+     - 0.16
+     - 5%
+   * - M1c
+     - 0.15
+     - 5%
+   * - RL1, Rg1, the buffer and the other coils
+     - 0.18
+     - 6%
+
+Stage 2 at 5 GHz weighs as much as Rf, because stage 1's gain is no longer
+peaked there once the stages are extracted.
+
+13.2 Levers, one at a time
+--------------------------
+
+Each lever was first tried alone in scratch copies of the sp bench's runs
+(extracted netlist edited in place, S-parameters and noise at the band
+edges), at ss_hot for NF and at ss_cold for S11, whose margin is the tightest
+of the match. The scratch NF reads about 0.03 dB under the sp bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - NF at ss_hot (dB)
+     - S11 at ss_cold (dB)
+     - Cost
+   * - None (third release)
+     - 4.67
+     - -7.62
+     -
+   * - Lg 1.8 nH
+     - 4.62
+     - -7.01
+     - S11
+   * - Rf 6.0 um long (about 860 ohm)
+     - 4.59
+     - -7.18
+     - S11
+   * - Rf2 0.8 um long
+     - 4.61
+     - -7.75
+     - gain, P1dB
+   * - Stage 2 at 1.7 mA (MPD 28 units)
+     - 4.61
+     - -7.53
+     - 0.45 mW at tt
+   * - M1's reference, one more PTAT unit
+     - 4.60
+     - -7.91
+     - 0.9 mW at tt
+   * - Rg1 10 kohm
+     - 4.63
+     - -7.52
+     - start-up
+   * - RC 17 kohm (M1's drain up)
+     - 4.66
+     - -7.62
+     -
+   * - Lp1 4.6 nH
+     - 4.63
+     - -7.78
+     - gain, pulse
+   * - M1c with 66 of its 80 fingers
+     - 4.74
+     - -7.64
+     - worse
+
+The levers that cost nothing in power trade NF against S11 at ss_cold (Rf,
+Lg), against P1dB at ss_cold through the chain's gain (Rf2, Lp1, Lp2), or
+against start-up (Rg1). The levers of current are held by the 24 mW at tt,
+where the third release drew 23.26 mW.
+
+13.3 Three attempts
+-------------------
+
+1. Rf2 1.0 um long, stage 2 at 26 units of MPD, one master unit of M1's
+   reference traded for one PTAT unit (10 core units and 1 master unit, so
+   M1 gains more at the hot corners than at tt) and Lp1 4.5 nH: NF at ss_hot
+   4.50 dB, S11 at ss_cold -7.98 dB, P1dB at ss_cold -22.61 dBm and power at
+   tt 23.72 mW (``signoff sim`` of the sp, p1db and startup benches,
+   extracted).
+2. Rf 5.8 um long (830 ohm), Rf2 1.2 um (560 ohm) and Lp1 5 nH on top: NF
+   at ss_hot 4.39 dB and 4.47 dB with gate resistance, S11 at ss_cold
+   -7.92 dB, P1dB at ss_cold -23.12 dBm. The monocycle's peak missed its
+   bound at the crossing fs, 1.62 V, 85 C, passives high (-1.58 against
+   -1.5 dB, ``signoff sim`` of the pulse bench on the crossings
+   configuration), where the third release had -1.40 dB. Lp1 at 4 nH gave
+   -1.48 dB there, and Lp2 at 3.5 nH with Lp1 at 4.5 nH gave -1.33 dB, since
+   Lp2 holds the gain above the band that the monocycle's peak needs.
+3. Rg1 7.5 kohm on top of the release below: NF at ss_hot 4.38 dB, but the
+   supply current at ss_cold settled in 948 ns against the 1000 ns limit
+   (startup bench, extracted), and the gate's slower time constant would
+   also cost the wake time of the power-down pin. Rg1 stays at 5 kohm.
+
+The release takes Rf 830 ohm, Rf2 560 ohm, Lp1 4.5 nH, Lp2 3.5 nH, stage 2
+at 26 units (1.57 mA at tt) and M1's reference at 10 core units and 1 master
+unit (M1 5.56 mA at tt, 7.06 mA at ss_hot, 7.50 mA at ss_hot and 1.98 V,
+diag bench, schematic).
+
+13.4 Finger width at ss_hot
+---------------------------
+
+Fingers of 3.5 um would give M1 about 4% more gm at ss_hot and the same at
+ff_hot (section 12.2). M1's term of F - 1 is 0.75 at 5 GHz, so 4% is about
+0.04 dB. With 80 fingers of 3.5 um fed from both ends, each finger's poly
+rises from 67 to 94 ohm, and M1's gate from 1.0 to about 1.7 ohm, which costs
+about 0.05 dB at the rate that the rg bench shows (0.085 dB for the whole
+chain's gates). The two cancel, so stage 1 was not redrawn.

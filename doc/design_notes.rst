@@ -1032,7 +1032,8 @@ supply current over the last microsecond before the reference
 reference over its mean in the last microsecond (m1_overshoot). The table
 gives both at every locked corner and supply end, before and after the
 change (``signoff sim signoff/emmlna.toml late --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, extracted). An overshoot of 1.000
+tt,ss_hot,ss_cold,ff_cold,ff_hot``, extracted, the settled current with the
+M1 reference of section 13). An overshoot of 1.000
 means that M1's current rose without passing its settled value.
 
 .. list-table::
@@ -1052,70 +1053,70 @@ means that M1's current rose without passing its settled value.
      - 0.35
      - 1.92
      - 1.000
-     - 5.24
+     - 5.35
    * - tt
      - 1.98
      - 16.7
      - 0.79
      - 2.23
      - 1.000
-     - 5.60
+     - 5.73
    * - ss_hot
      - 1.62
      - 20.0
      - 0.30
      - 1.64
      - 1.000
-     - 6.50
+     - 6.74
    * - ss_hot
      - 1.98
      - 21.3
      - 0.64
      - 1.93
      - 1.000
-     - 6.89
+     - 7.16
    * - ss_cold
      - 1.62
      - 12.3
      - 0.30
      - 2.07
      - 1.000
-     - 4.40
+     - 4.45
    * - ss_cold
      - 1.98
      - 12.2
      - 0.72
      - 2.42
      - 1.000
-     - 4.69
+     - 4.75
    * - ff_cold
      - 1.62
      - 15.0
      - 0.40
      - 1.98
      - 1.000
-     - 5.76
+     - 5.90
    * - ff_cold
      - 1.98
      - 16.2
      - 0.92
      - 2.29
      - 1.000
-     - 6.22
+     - 6.38
    * - ff_hot
      - 1.62
      - 19.3
      - 0.52
      - 1.65
      - 1.000
-     - 6.69
+     - 6.92
    * - ff_hot
      - 1.98
      - 20.9
      - 1.05
      - 1.92
      - 1.000
-     - 7.15
+     - 7.41
 
 In the released block the core started from junction leakage, and with VBC
 absent M1BC was off, so MPO pulled VB1 and G1 to VDD. When IREF came, VBC rose

@@ -1336,3 +1336,22 @@ ff_hot (section 12.2). M1's term of F - 1 is 0.75 at 5 GHz, so 4% is about
 rises from 67 to 94 ohm, and M1's gate from 1.0 to about 1.7 ohm, which costs
 about 0.05 dB at the rate that the rg bench shows (0.085 dB for the whole
 chain's gates). The two cancel, so stage 1 was not redrawn.
+
+13.5 Result and mismatch at ss_hot
+----------------------------------
+
+In ``signoff run signoff/emmlna.toml`` (extracted) the nominal NF is 4.41 dB
+at ss_hot and 4.08 dB at ff_hot, and 4.49 and 4.16 dB with the drawn gates'
+resistance (rg bench), against 4.79 dB at ss_hot in the third release. The
+cost is in the chain's gain: S21 rises by about 2.4 dB at every corner, and
+P1dB at ss_cold falls from -21.8 to -23.2 dBm, 0.8 dB inside the
+specification's limit. S11 at ss_cold improves from -7.60 to -7.79 dB,
+because more gain across Cf lowers the input resistance, and supply power at
+tt rises from 23.26 to 23.72 mW.
+
+Three hundred mismatch samples at ss_hot on seed sets 2, 3 and 7 (``signoff
+sim signoff/emmlna.toml sp --corner ss_hot --samples 100 --seed N``,
+extracted) give a mean of 4.42 dB, a sigma of 0.087 dB and a worst of
+4.69 dB, none over 5 dB. The sample mean lies 0.01 dB above the nominal
+figure, and the mean plus three sigma is 4.68 dB before the gate resistance.
+@RG300@

@@ -52,49 +52,54 @@ resistance in series with its gate, because the kit's models carry none.
 
 | Row | Limit | Extracted, worst corner | With gate resistance (rg bench) | Bench | Met |
 |-----|-------|-------------------------|---------------------------------|-------|-----|
-| NF, 3.1 to 5 GHz | at most 5 dB | 4.71 dB, ss_hot | 4.79 dB, ss_hot | sp | yes |
-| S21, 3.1 to 5 GHz | at least 10 dB | 14.9 dB, ss_hot | 14.9 dB, ss_hot | sp | yes |
-| S11, 3.1 to 5 GHz | at most -7 dB | -7.60 dB, ss_cold | | sp | yes |
-| S22, 3.1 to 5 GHz | at most -8 dB | -15.2 dB, ff_cold | | sp | yes |
-| Input P1dB at 4 GHz | at least -24 dBm | -21.8 dBm, ss_cold | | p1db | yes |
-| Rollett K, 0.1 to 15 GHz | above 1 | 19.7, ff_cold | | sp | yes |
+| NF, 3.1 to 5 GHz | at most 5 dB | 4.41 dB, ss_hot | 4.49 dB, ss_hot | sp | yes |
+| S21, 3.1 to 5 GHz | at least 10 dB | 17.3 dB, ss_hot | 17.3 dB, ss_hot | sp | yes |
+| S11, 3.1 to 5 GHz | at most -7 dB | -7.79 dB, ss_cold | | sp | yes |
+| S22, 3.1 to 5 GHz | at most -8 dB | -15.4 dB, ff_cold | | sp | yes |
+| Input P1dB at 4 GHz | at least -24 dBm | -23.2 dBm, ss_cold | | p1db | yes |
+| Rollett K, 0.1 to 15 GHz | above 1 | 17.2, ff_cold | | sp | yes |
 | mu, 0.1 to 15 GHz | above 1 | 1.047, ff_cold | | sp | yes |
-| Monocycle peak against S21 at 4 GHz | within 1.5 dB | -1.02 dB, ss_cold | | pulse | yes |
-| 4 GHz tone gain, whole circuit in transient | at least 10 dB | 15.2 dB, ss_hot | | tone | yes |
-| Supply current settled to 1% after the ramp | at most 1000 ns | 739 ns, ss_cold | | startup | yes |
+| Monocycle peak against S21 at 4 GHz | within 1.5 dB | -0.99 dB, ss_cold | | pulse | yes |
+| 4 GHz tone gain, whole circuit in transient | at least 10 dB | 17.6 dB, ss_hot | | tone | yes |
+| Supply current settled to 1% after the ramp | at most 1000 ns | 762 ns, ss_cold | | startup | yes |
 | Output with no input after start-up | at most 10 mV peak to peak | under 1e-6 mV | | startup | yes |
-| VB2 replica loop phase margin | at least 45 degrees | 52.4, ss_hot | | loop | yes |
-| Supply power at tt | at most 24 mW | 23.26 mW | | startup | yes |
-| S21, 10 mismatch samples at tt | at least 10 dB | 16.4 dB | | sp | yes |
-| NF, 10 mismatch samples at tt and at ff_hot | at most 5 dB | 4.56 dB, ff_hot | | sp | yes |
-| Model S21 at 4 GHz against the transistors | within 1 dB | -0.17 dB, ff_cold | | model | yes |
+| VB2 replica loop phase margin | at least 45 degrees | 52.3, ss_hot | | loop | yes |
+| Supply power at tt | at most 24 mW | 23.72 mW | | startup | yes |
+| S21, 10 mismatch samples at tt | at least 10 dB | 18.6 dB | | sp | yes |
+| NF, 10 mismatch samples at tt, ff_hot and ss_hot | at most 5 dB | 4.50 dB, ss_hot | 4.58 dB, ss_hot | sp, rg | yes |
+| Model S21 at 4 GHz against the transistors | within 1 dB | -0.48 dB, ff_cold | | model | yes |
 
-NF is 4.36 dB at ff_hot (4.45 dB with gate resistance), where the previous release had 4.98 dB with no
-gate resistance counted, and ss_hot is now the worst corner. Under mismatch, 300 samples at ff_hot stay
-under 4.66 dB, while 3 of 100 samples at ss_hot, which the locked mismatch row does not run, exceed 5 dB
-(`signoff sim` of the sp bench on the same extracted chain, design notes, sections 9 and 12.5, listed in
-`signoff/pending`). The stretch rows stand as follows: NF at tt 3.65 dB (at most 4 dB, met), S22
--15.2 dB (at most -10 dB, met), S11 -7.60 dB at ss_cold (at most -10 dB, missed). The margin work (finger width, gate bars, stage 1's reference, the match) is described in the
-design notes, section 12, with the 300-sample mismatch run at ff_hot.
+The project's own rows in the same run are met as well. With IREF absent the supply draws at most 1.05 uA
+(ff_hot at 1.98 V, limit 5 uA), and when the reference arrives 200 us after the supply, M1's current rises to
+its settled value without passing it (peak over settled 1.000 at every corner and both supply ends, limit
+1.2). Both come from the late bench, at the five corners and at 1.62 and 1.98 V.
+
+NF with gate resistance is 4.49 dB at ss_hot and 4.16 dB at ff_hot, within the aim of 4.50 dB that leaves
+room for the power-down and high-gain switches, the drawn macro and the package. The third release had
+4.79 dB at ss_hot. Under mismatch, 300 samples at ss_hot on seed sets 2, 3 and 7 have a mean of 4.42 dB, a
+sigma of 0.087 dB and a worst of 4.69 dB, none over 5 dB (`signoff sim` of the sp bench on the same
+extracted chain, design notes, section 13). The stretch rows stand as follows: NF at tt 3.46 dB (at most
+4 dB, met), S22 -15.4 dB (at most -10 dB, met), S11 -7.79 dB at ss_cold (at most -10 dB, missed). The
+margin work of this release (Rf, Rf2, the coils, stage 2's current and M1's reference) is described in the
+design notes, section 13, and the bias block's off state in section 12.11.
 
 Each drawn stage also has a configuration of its own (`signoff/emmlna_stage1.toml` and its kin), which runs
 DRC, LVS and extraction on that stage and judges one row on the chain with that stage alone extracted. In
-`signoff run` on each, all three end in SIGNOFF PASS, with NF 4.59 dB at ss_hot for stage 1, S21 15.1 dB at ff_hot for stage 2 and S22 -15.3 dB at ff_cold for the
-buffer.
+`signoff run` on each, all three end in SIGNOFF PASS, with NF 4.31 dB at ss_hot for stage 1, S21 17.5 dB at
+ff_hot for stage 2 and S22 -15.6 dB at ff_cold for the buffer.
 
 `make crossings` runs the sp, p1db and pulse benches at the 36 crossings of process, passives, supply and
 temperature that no locked corner covers, on the same netlists. Its generated table is `doc/crossings.rst`.
-No crossing misses a row. The worst are NF 4.63 dB (fs, 1.62 V, 85 C, passives low), S11 -7.25 dB and the
-monocycle peak at -1.40 dB against its 1.5 dB bound (both fs, 1.62 V, 85 C, passives high), so the pulse row
-keeps only 0.1 dB there. The crossing that missed S11 in the previous release (ff, 1.62 V, 85 C, passives
-high) now gives -7.64 dB.
+No crossing misses a row. The worst are NF 4.33 dB (fs, 1.62 V, 85 C, passives low), S11 -7.35 dB and the
+monocycle peak at -1.33 dB against its 1.5 dB bound (both fs, 1.62 V, 85 C, passives high), and P1dB
+-23.4 dBm (ff, 1.62 V, 85 C, passives high).
 
 The real-number model `model/emmlna.sv` runs in Icarus (`-g2012`). It holds the gain at 4 GHz, a
 second-order lower band edge, an upper edge made of a peaked pole pair and one real pole, white
 input-referred noise at the noise figure of 4 GHz, and a tanh limiter at the input P1dB. Its parameters are
 fitted at each corner by the model bench from that corner's own transistor runs, and `model/emmlna_params.svh`
 holds the sets of the five locked corners, generated by `make model`. In `signoff run
-signoff/emmlna.toml` the model's S21 at 4 GHz lies within 0.17 dB of the transistors' (three stages
+signoff/emmlna.toml` the model's S21 at 4 GHz lies within 0.48 dB of the transistors' (three stages
 extracted, bias block from its schematic) at every corner. The planted faults (the VB2 comparator's inputs
 swapped, Lp2 typed as 35 nH, stage 1's VBC bypass left undrawn) are each caught by the faults check. The
 model and the faults are described in the design notes, sections 10 (Planted faults) and 11 (Real-number

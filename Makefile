@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 IVERILOG := iverilog -g2012
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps sim p1db pulse tone startup loop rg diag layout pex layout-plots crossings mismatch \
+.PHONY: all deps sim p1db pulse tone startup loop rg diag layout pex geometry layout-plots crossings mismatch \
         plots-corners p1db-settled blocker \
         model model-records model-pulse test unit signoff datasheet clean
 
@@ -124,6 +124,15 @@ pex: layout
 	  signoff extract signoff/$$stage.toml $$stage || exit 1; \
 	done
 	signoff sim $(CONFIG) sp --corner $(CORNER)
+
+# gate table of tcl/emmlna_gates.tcl and current-path table of the design
+# notes, counted on the GDS; PATH_MA holds the highest stage currents of the
+# diag bench on the schematic (stage 1, stage 2, buffer)
+PATH_MA ?= 7.50 1.71 5.62
+
+geometry: layout
+	$(PYTHON_EXE) layout/geometry.py gates
+	$(PYTHON_EXE) layout/geometry.py paths $(PATH_MA)
 
 # pictures of the drawn stages, committed in doc/plots
 layout-plots: layout

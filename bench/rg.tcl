@@ -4,8 +4,9 @@
 # A command bench: signoff runs it at each corner with the cells it hands
 # over in $SIGNOFF_NETLIST, the drawn stages extracted. The kit's MOS models
 # carry no gate resistance and the extraction is capacitance only, so this
-# script puts each finger's distributed gate resistance in series with every
-# MOS gate of that netlist and runs the sp bench's own deck on it.
+# script puts each device's gate resistance (its fingers' poly, and for a
+# barred gate its necks, bars, contacts and metal) in series with every MOS
+# gate of that netlist and runs the sp bench's own deck on it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
@@ -23,11 +24,13 @@ run_post [info script] {
     lassign [add_gate_resistors $netlist] cells resistors
     write_file [file join $dir cells_rg.spice] $cells
 
-    # gate resistance of each gate net, its instances in parallel
+    # gate resistance of each gate net, its instances in parallel, and the
+    # terms of each barred gate
     set report [list [format "%-16s %-12s %10s %9s" cell gate ohms instances]]
     foreach entry [gate_summary $resistors] {
         lappend report [format "%-16s %-12s %10.4f %9d" {*}$entry]
     }
+    lappend report "" {*}[barred_report]
     write_file [file join $dir gates.txt] "[join $report \n]\n"
 
     set deck [standalone_deck $root [file join $root bench sp.spice] $header cells_rg.spice $vdd]

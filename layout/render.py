@@ -2,9 +2,9 @@
 # render.py    PNG picture of a drawn stage from its GDS
 # ============================================================================
 # Usage: $PYTHON_EXE layout/render.py GDS PNG
-# KLayout's Python module draws the GDS with the kit's layer colours. This
-# is the one Python file of the project, because Magic runs without a
-# display here and KLayout has no Tcl interface.
+# KLayout's Python module draws the GDS with the kit's layer colours. The
+# pictures are made in Python because Magic runs without a display here and
+# KLayout has no Tcl interface.
 
 import os
 import sys

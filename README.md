@@ -44,8 +44,9 @@ The table below gives each binding row of the specification at its worst corner,
 signoff/emmlna.toml` with the three signal stages extracted (capacitance only) and the bias block a
 schematic with its estimated wire loads, at the five locked corners: tt (1.8 V, 27 C), ss_hot and ff_hot
 (1.62 V, 85 C, resistors and capacitors low), ss_cold (1.62 V, 0 C, high) and ff_cold (1.98 V, 0 C, low).
-The rg column comes from the rg bench of the same run, which puts each drawn finger's distributed gate
-resistance in series with its gate, because the kit's models carry none.
+The rg column comes from the rg bench of the same run, which puts each drawn gate's resistance (fingers,
+necks, bars, contacts and the metal to its capacitor) in series with its gate, because the kit's models
+carry none.
 
 | Row | Limit | Extracted, worst corner | With gate resistance (rg bench) | Bench | Met |
 |-----|-------|-------------------------|---------------------------------|-------|-----|
@@ -138,8 +139,8 @@ make test              # tcltest cases, the layout, then signoff run on every co
 `make p1db`, `make pulse`, `make tone`, `make startup`, `make loop` and `make rg` run one bench at
 `CORNER`, and `make diag` prints every device's operating point and its noise share where the noise figure
 peaks, on the schematic. `make layout` draws the three stages into `build/layout/`, `make pex` extracts them
-and runs the sp bench on the chain that simulates them, and `make layout-plots` renders them into
-`doc/plots/`. The sweeps outside CI are `make crossings`, `make mismatch CORNER=ff_hot` (300 samples, another
+and runs the sp bench on the chain that simulates them, `make geometry` prints the gate and current-path
+counts of the written GDS, and `make layout-plots` renders the stages into `doc/plots/`. The sweeps outside CI are `make crossings`, `make mismatch CORNER=ff_hot` (300 samples, another
 draw with `SEED=N`), `make blocker` (the 4 GHz gain beside a -20 dBm interferer at 2.4 GHz) and
 `make p1db-settled`.
 
@@ -159,14 +160,15 @@ line SIGNOFF PASS means signed off. While anything stands in `signoff/pending` i
 also needs ngspice 45, Magic, Python 3.11 or later (its tomllib reads the configurations for the datasheet), Icarus Verilog (13 on the machine image; `.ci/run` installs Debian's iverilog
 where none is on the path), Tcl 8.6 with tcltest, and the sky130A kit in `$PDK_ROOT`; signoff runs KLayout
 and Netgen for DRC and LVS. gnuplot comes from Debian's package gnuplot-nox, which `make` and `.ci/run`
-install when it is missing. `make layout-plots` uses KLayout's Python module (`$PYTHON_EXE`).
+install when it is missing. `make geometry` and `make layout-plots` use KLayout's Python module
+(`$PYTHON_EXE`).
 
 ## 6 Files
 
 | Path | Content |
 |------|---------|
 | spice/ | one block a file, the coil model, emmlna_core.spice and emmlna.spice |
-| layout/ | one Magic Tcl script a drawn stage, and the picture script |
+| layout/ | one Magic Tcl script a drawn stage, the GDS counting script and the picture script |
 | bench/ | the ngspice decks (sp, tone, p1db, pulse, startup, diag, p1db_settled, blocker), the bench reference source and the loop, model and rg benches' scripts |
 | model/ | the real-number model, its testbenches and the generated parameter header |
 | tcl/ | measurement library (emmlna::measure), the gate resistance step (emmlna::gates), the model fit (emmlna::model), the benches' post steps, the crossings sweep, the datasheet generator and the plot scripts |

@@ -1342,7 +1342,9 @@ chain's gates). The two cancel, so stage 1 was not redrawn.
 
 In ``signoff run signoff/emmlna.toml`` (extracted) the nominal NF is 4.41 dB
 at ss_hot and 4.08 dB at ff_hot, and 4.49 and 4.16 dB with the drawn gates'
-resistance (rg bench), against 4.79 dB at ss_hot in the third release. The
+resistance as the third release counted it (fingers and contacts, rg bench),
+against 4.79 dB at ss_hot in the third release. Section 13.6 counts the rest
+of each gate. The
 cost is in the chain's gain: S21 rises by about 2.4 dB at every corner, and
 P1dB at ss_cold falls from -21.8 to -23.2 dBm, 0.8 dB inside the
 specification's limit. S11 at ss_cold improves from -7.60 to -7.79 dB,
@@ -1354,4 +1356,85 @@ sim signoff/emmlna.toml sp --corner ss_hot --samples 100 --seed N``,
 extracted) give a mean of 4.42 dB, a sigma of 0.087 dB and a worst of
 4.69 dB, none over 5 dB. The sample mean lies 0.01 dB above the nominal
 figure, and the mean plus three sigma is 4.68 dB before the gate resistance.
-@RG300@
+
+13.6 The whole drawn gate
+-------------------------
+
+The rg bench's formula now counts every part of a barred gate, each measured
+on the written GDS by layout/geometry.py: the finger's poly, the neck from
+the finger to each bar, the bar's poly to its licon row, the licons and li,
+the metal over the bars and the feed from the bars to the gate's own net
+(via cuts and leads). The table gives the gate of each RF device in ohms
+(``signoff sim signoff/emmlna.toml rg --corner ss_hot``, the bench's
+gates.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Gate
+     - Before
+     - Now
+     - Fingers
+     - Necks, bar poly, contacts
+     - Bar metal
+     - Feed
+   * - G1 (M1)
+     - 1.00
+     - 4.25
+     - 0.68
+     - 0.74
+     - 0.35
+     - 2.48
+   * - VBC (M1c)
+     - 1.23
+     - 4.85
+     - 0.84
+     - 0.83
+     - 0.55
+     - 2.64
+   * - G3 (M3)
+     - 1.91
+     - 4.00
+     - 1.20
+     - 1.48
+     - 0.50
+     - 0.82
+   * - G4 (M4)
+     - 5.95
+     - 9.21
+     - 3.72
+     - 4.38
+     - 0.15
+     - 0.95
+   * - G5 (M5)
+     - 1.79
+     - 7.02
+     - 0.84
+     - 1.37
+     - 0.61
+     - 4.21
+   * - VBNC (M6c)
+     - 5.25
+     - 15.36
+     - 3.35
+     - 2.74
+     - 1.43
+     - 7.84
+
+With the whole gate counted, NF with gate resistance is 4.72 dB at ss_hot,
+4.39 dB at ff_hot and 3.75 dB at tt, and 4.81 dB at worst over the 10
+mismatch samples at ss_hot (``signoff sim signoff/emmlna.toml rg``,
+extracted). The aim of 4.50 dB is missed by 0.22 dB. The feeds are the
+largest single part: each bar of G1 reaches Cin's top plate through one via2
+and one via3 cut (3.41 ohm each in the kit's Magic technology file), and the
+buffer's G5 and VBNC feeds are alike. Via arrays at these feeds, with the
+leads widened to hold them, are the next lever and were not drawn in this
+release. The attempts of 13.3 were weighed with the third release's formula,
+which moves every corner by about the same amount, so their ranking stands.
+The 300 samples at ss_hot were run again on the rg bench with the whole gate
+counted (``signoff sim signoff/emmlna.toml rg --corner ss_hot --samples 100
+--seed N`` for seed sets 2, 3 and 7, extracted). NF has a mean of 4.73 dB, a
+sigma of 0.089 dB and a worst of 5.00 dB (4.999). No sample exceeds 5 dB,
+and 3 exceed 4.95 dB, so the part holds three sigma only before the 0.15 dB
+that section 9.1 of the plan books for the modes, the core and the package.

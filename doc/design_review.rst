@@ -11,7 +11,8 @@ kept with its failing case, its severity, the fix that was designed in, and the 
 or run that covers it. A second reading of the plan and the specification added the
 cases marked S. The status column says whether the covering run exists in this
 release, and what it showed where it was run. Section 3 holds the review of the
-first cut and section 4 the review of the second release. The figures of
+first cut, section 4 the review of the second release and section 5 that of
+the third. The figures of
 sections 2 and 3 are those of their own releases, and section 4 gives the
 present ones.
 
@@ -401,3 +402,132 @@ block a schematic).
      - minor
      - hg_s11 and hg_nf budgeted at ff_hot.
      - Not built yet: comes with the high-gain mode.
+
+5 Review of the third release
+=============================
+
+The third release was run beyond its own runs: mismatch samples on seed sets
+that the project had not run, the rg bench under mismatch, the bias block's
+start-up in every order of supply and reference, the kit's MOS model across
+finger widths, and the drawn gates and current paths counted on the GDS. Its
+findings, and those of one more reading of the repair plan, are listed below
+with the run that covers each in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, status
+   * - H1
+     - With IREF absent the PTAT core started from junction leakage (1.4 us
+       after the ramp at ff_hot and 1.98 V, 157 us at ss_cold and 1.62 V),
+       MPO pulled VB1 to VDD and the supply drew 12 to 25 uA. A reference
+       arriving after the core had started drove M1 to 2.41 times its
+       settled current at ff_cold and 1.98 V (schematic).
+     - serious
+     - A detector on the IREF pin holds the PTAT core, the master and every
+       replica off while the reference is absent, and VB1 rests on its diode
+       0.26 to 0.39 V under its operating value (design notes, 12.11).
+     - late bench, own rows off_current and late_overshoot at every corner
+       and both supply ends: at most 1.05 uA (ff_hot, 1.98 V) and an
+       overshoot of 1.000 at every corner (extracted, bias schematic).
+   * - H2
+     - At ss_hot, the worst corner, 300 mismatch samples gave a sigma of
+       0.105 dB and 3 over 5 dB, and the gate resistance adds 0.085 dB to
+       every sample, so about 5% of parts would miss 5 dB.
+     - serious
+     - nf_mismatch locked at tt, ff_hot and ss_hot; rg_nf_mismatch as an own
+       row; nominal NF with gate resistance aimed at 4.50 dB at every corner
+       (design notes, section 13).
+     - nf_mismatch at ss_hot: 4.50 dB worst of 10; rg_nf_mismatch 4.81 dB.
+       300 samples at ss_hot: 4.69 dB worst on the sp bench and 5.00 dB
+       (none over) on the rg bench (design notes 13.5 and 13.6).
+   * - H3
+     - The design notes credited the kit's width bins with the gm of the
+       2.5 um fingers. The bins join without a step, and the 2.5 um fingers
+       have 8% less gm than 5 um fingers at ss and 85 C.
+     - minor
+     - Notes corrected (section 12.2). The width was weighed again at ss_hot
+       with the gate resistance that wider fingers bring.
+     - Design notes 13.4: 3.5 um fingers gain about as much NF in gm as they
+       lose in gate resistance, so stage 1 keeps 2.5 um.
+   * - H4
+     - The gate formula left out the poly neck of each finger, the metal over
+       the bars and the one-ended licons of M3 and M4.
+     - minor
+     - Every part of a barred gate counted on the GDS by layout/geometry.py:
+       necks, bar poly, contacts, bar metal and the feeds.
+     - tests/gates.test; rg bench: M1's gate is 4.25 ohm, of which 2.48 ohm
+       is its feed through single via cuts (design notes 13.6).
+   * - H5
+     - The path table's cut counts differed from the GDS, it claimed no DC
+       current in li though RL1's heads carry it, and its margins were taken
+       at ff_cold instead of the highest current (M1 7.22 mA at ss_hot and
+       1.98 V).
+     - minor
+     - Table to be recounted on the GDS at the highest current (M1 7.50 mA at
+       ss_hot and 1.98 V in this release).
+     - Open: the counting script (``make geometry``) is in place, and the
+       recounted table of section 12.6 is not in this release.
+   * - H6
+     - Stage 1's size comment and the design notes' statement on the core's
+       off state did not follow the design.
+     - minor
+     - Comments and notes follow the design.
+     - Read: stage 1's size comment gives M1's currents from the diag bench
+       of this release, and design notes 12.3 no longer says the core is off
+       with IREF absent.
+   * - H7
+     - ``signoff sim`` prints "met on the schematic" for every row of the
+       models configuration, because the bias block is a schematic.
+     - minor
+     - None in this release. The wording follows the configuration's kind and
+       goes once the macro is drawn.
+     - emmlna_core configuration, still pending as not built.
+   * - J1
+     - An aim of 4.68 dB with gate resistance at ss_hot leaves nothing for the
+       modes' switches, the core and the package.
+     - serious
+     - Aim 4.50 dB at every corner.
+     - rg_nf row: 4.72 dB at ss_hot with the whole gate counted, 0.22 dB over
+       the aim, listed in signoff/pending (design notes 13.6).
+   * - J2
+     - An off state with VB1 at VSS makes every wake a cold start of G1,
+       about 560 to 610 ns to within 1 dB at ss_cold, over the 500 ns wake
+       limit.
+     - serious
+     - The off state keeps VB1 at or below its operating value, never at VDD;
+       the power-down design must hold G1 or charge it faster.
+     - Late bench: VB1 rests 0.26 to 0.39 V under its operating value. The
+       wake row comes with the power-down pin and stands in pending.
+   * - J3
+     - No locked corner is hot at 1.98 V, where leakage is worst.
+     - serious
+     - The off-state and late-reference rows run at both supply ends.
+     - off_current and late_overshoot rows, ``at = {vdd = [1.62, 1.98]}``.
+   * - J4
+     - Samples added to the met rg_nf row would restrict it to the samples'
+       corners.
+     - serious
+     - A new row, rg_nf_mismatch, and rg_nf unchanged.
+     - rg_nf at every corner and rg_nf_mismatch at tt, ff_hot and ss_hot.
+   * - j1
+     - The start-up bench's 50 ps step over 200 us is four million points.
+     - minor
+     - The late-reference case has its own bench with a step near 10 ns.
+     - late bench: maximum step 10 ns, about 48 s a run.
+   * - j2
+     - The supply current dilutes M1's overshoot.
+     - minor
+     - M1's own current, read in Lp1.
+     - late_overshoot row.
+   * - j3
+     - The noise shares behind the levers came from the schematic at 3.1 GHz,
+       while the extracted NF peaks at 5 GHz.
+     - minor
+     - Levers weighed by the sp bench on the extracted chain.
+     - Design notes 13.1 to 13.3.

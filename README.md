@@ -53,8 +53,8 @@ carry none.
 
 | Row | Limit | Extracted, worst corner | With gate resistance (rg bench) | Bench | Met |
 |-----|-------|-------------------------|---------------------------------|-------|-----|
-| NF, 3.1 to 5 GHz | at most 5 dB | 4.41 dB, ss_hot | 4.49 dB, ss_hot | sp | yes |
-| S21, 3.1 to 5 GHz | at least 10 dB | 17.3 dB, ss_hot | 17.3 dB, ss_hot | sp | yes |
+| NF, 3.1 to 5 GHz | at most 5 dB | 4.41 dB, ss_hot | 4.72 dB, ss_hot | sp | yes |
+| S21, 3.1 to 5 GHz | at least 10 dB | 17.3 dB, ss_hot | 17.2 dB, ss_hot | sp | yes |
 | S11, 3.1 to 5 GHz | at most -7 dB | -7.79 dB, ss_cold | | sp | yes |
 | S22, 3.1 to 5 GHz | at most -8 dB | -15.4 dB, ff_cold | | sp | yes |
 | Input P1dB at 4 GHz | at least -24 dBm | -23.2 dBm, ss_cold | | p1db | yes |
@@ -67,7 +67,7 @@ carry none.
 | VB2 replica loop phase margin | at least 45 degrees | 52.3, ss_hot | | loop | yes |
 | Supply power at tt | at most 24 mW | 23.72 mW | | startup | yes |
 | S21, 10 mismatch samples at tt | at least 10 dB | 18.6 dB | | sp | yes |
-| NF, 10 mismatch samples at tt, ff_hot and ss_hot | at most 5 dB | 4.50 dB, ss_hot | 4.58 dB, ss_hot | sp, rg | yes |
+| NF, 10 mismatch samples at tt, ff_hot and ss_hot | at most 5 dB | 4.50 dB, ss_hot | 4.81 dB, ss_hot | sp, rg | yes |
 | Model S21 at 4 GHz against the transistors | within 1 dB | -0.48 dB, ff_cold | | model | yes |
 
 The project's own rows in the same run are met as well. With IREF absent the supply draws at most 1.05 uA
@@ -75,9 +75,13 @@ The project's own rows in the same run are met as well. With IREF absent the sup
 its settled value without passing it (peak over settled 1.000 at every corner and both supply ends, limit
 1.2). Both come from the late bench, at the five corners and at 1.62 and 1.98 V.
 
-NF with gate resistance is 4.49 dB at ss_hot and 4.16 dB at ff_hot, within the aim of 4.50 dB that leaves
-room for the power-down and high-gain switches, the drawn macro and the package. The third release had
-4.79 dB at ss_hot. Under mismatch, 300 samples at ss_hot on seed sets 2, 3 and 7 have a mean of 4.42 dB, a
+The rg bench now counts every part of a drawn gate, measured on the GDS: the fingers' poly, the necks to the
+bars, the bar poly, the contacts, the metal over the bars and the feed from the bars to the gate's own net.
+NF with gate resistance is 4.72 dB at ss_hot and 4.39 dB at ff_hot. The third release gave 4.79 dB at
+ss_hot with fingers and contacts alone counted, and the same formula gives 4.49 dB on this release. The aim
+of 4.50 dB, which leaves room for the power-down and high-gain switches, the drawn macro and the package, is
+missed by 0.22 dB. Most of the gap is in the feeds: M1's gate is 4.25 ohm, of which 2.48 ohm is its feed
+through single via2 and via3 cuts (design notes, section 13.6). The case stands in `signoff/pending`. Under mismatch, 300 samples at ss_hot on seed sets 2, 3 and 7 have a mean of 4.42 dB, a
 sigma of 0.087 dB and a worst of 4.69 dB, none over 5 dB (`signoff sim` of the sp bench on the same
 extracted chain, design notes, section 13). The stretch rows stand as follows: NF at tt 3.46 dB (at most
 4 dB, met), S22 -15.4 dB (at most -10 dB, met), S11 -7.79 dB at ss_cold (at most -10 dB, missed). The

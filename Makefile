@@ -128,7 +128,7 @@ pex: layout
 # gate table of tcl/emmlna_gates.tcl and current-path table of the design
 # notes, counted on the GDS; PATH_MA holds the highest stage currents of the
 # diag bench on the schematic (stage 1, stage 2, buffer)
-PATH_MA ?= 7.50 1.71 5.62
+PATH_MA ?= 7.50 1.71 5.65
 
 geometry: layout
 	$(PYTHON_EXE) layout/geometry.py gates

@@ -643,69 +643,142 @@ a schematic.
 
 Every RF device now has fingers of 2.5 um, twice as many as before, and the
 stage scripts draw a poly bar across each end of the fingers with licons of
-their own, so every finger is fed from both ends. The resistance of one finger
-is R_sh W / (12 L) plus 152 ohm over its licons (R_sh 48.2 ohm per square,
-from the kit's Magic technology file), and a device has that over its finger
-count. The licons were counted on the written GDS.
+their own, so every finger is fed from both ends. The kit's models carry no
+gate resistance, so the rg bench puts each device's gate resistance in series
+with its gate in the sign-off's own netlist and runs the sp bench's deck.
+
+A barred device is treated as one distributed line of its fingers' poly in
+parallel, R = R_sh W / (L N), fed through its two kinds of finger end. With
+end resistances Ra and Rb, end a carries the share a = (Rb + R/2) / (Ra + Rb +
+R) of the charging current, and the line presents a^2 Ra + b^2 Rb + R (a^2 -
+a + 1/3), which is R/12 + Ra/2 when the ends are equal. Each end is a chain
+of the following parts, and each part's term below is its resistance weighted
+by the square of the current share through it:
+
+- the neck, poly of the finger's width from the gate to the bar,
+- bar poly from the neck to the licon row that feeds the end, a licon wide
+  where a licon sits over the finger and a finger pitch wide where the end is
+  fed from a licon strip,
+- the bar's licons, shared evenly over its finger ends (a licon off the mcon
+  row reaches its mcon through li), and the mcons,
+- the metal along the bar, which picks up its fingers' current evenly and so
+  costs a third of its span's resistance, with bars of one kind of end in
+  parallel,
+- the feed, the leads and via stacks from the bars to the gate's capacitor
+  plate.
+
+Sheet and cut values come from the kit's Magic technology file: poly 48.2, li
+12.8, metal1 and metal2 0.125, metal3 and metal4 0.047 ohm per square, and
+licon 152, mcon 9.3, via1 4.5, via2 and via3 3.41 ohm a cut. Every length,
+width and count is counted on the written GDS by ``make geometry``, which
+also rechecks the licons after the longer Rf and Rf2: each gate keeps the
+count of the previous release (380, 384, 212, 68, 160 and 80).
+
+The previous formula, R_sh W / (12 L) plus 152 ohm over the licons a finger,
+left out every part but the finger's own poly and lumped all of a gate's
+licons in parallel. The table gives each barred gate by that formula and now,
+with the terms that add up to it (the rg bench's report of gate resistances,
+the same at every corner).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 10 12 14 36
+   :widths: 14 12 10 10 10 11 10 10 13
 
-   * - Device
+   * - Device (gate)
      - Fingers
-     - L (um)
-     - Licons
-     - Gate (ohm)
-     - Before
-   * - M1
+     - Previous (ohm)
+     - Now (ohm)
+     - Fingers' poly
+     - Necks, bar poly
+     - Contacts
+     - Bar metal
+     - Feed
+   * - M1 (G1)
      - 112 of 2.5 um
-     - 0.15
-     - 380
      - 0.998
-     - 13 ohm (56 of 5 um, one end)
-   * - M1c
+     - 4.25
+     - 0.678
+     - 0.120, 0.145
+     - 0.472
+     - 0.347
+     - 2.48
+   * - M1c (VBC)
      - 80 of 2.5 um
-     - 0.15
-     - 384
      - 1.23
-     - 17
-   * - M3
+     - 4.85
+     - 0.837
+     - 0.161, 0.195
+     - 0.473
+     - 0.545
+     - 2.64
+   * - M3 (G3)
      - 56 of 2.5 um
-     - 0.15
-     - 212
      - 1.91
-     - 27
-   * - M4
+     - 4.00
+     - 1.20
+     - 0.215, 0.427
+     - 0.843
+     - 0.496
+     - 0.822
+   * - M4 (G4)
      - 18 of 2.5 um
-     - 0.15
-     - 68
      - 5.95
-     - 83
-   * - M5
+     - 9.21
+     - 3.72
+     - 0.670, 1.08
+     - 2.63
+     - 0.153
+     - 0.953
+   * - M5 (G5)
      - 80 of 2.5 um
-     - 0.15
-     - 160
      - 1.79
-     - 17
-   * - M6c
+     - 7.02
+     - 0.837
+     - 0.221, 0.142
+     - 1.01
+     - 0.606
+     - 4.21
+   * - M6c (VBNC)
      - 40 of 5 um
-     - 0.15
-     - 80
      - 5.25
-     - 17
-   * - M6
-     - 40 of 10 um
-     - 0.3
-     - 80
-     - 5.25
-     - unchanged (the generator feeds both ends at L 0.3)
+     - 15.4
+     - 3.35
+     - 0.442, 0.284
+     - 2.02
+     - 1.43
+     - 7.84
 
-The formula leaves out the metal over the bars, about 0.33 ohm on M1 and
-0.55 ohm on M3 by hand estimate. The rg bench (bench/rg.tcl) puts each
-finger's resistance in series with its gate in the sign-off's own netlist and
-runs the sp bench's deck. It adds 0.085 dB to the NF at ss_hot and at ff_hot (4.79 against 4.71 dB and
-4.45 against 4.36 dB, signoff run of signoff/emmlna.toml).
+All fingers are at L 0.15 um, and every neck is 0.15 um wide: 0.080 um long
+in stage 1, 0.075 um in stage 2 and 0.110 um in the buffer. M6 (VBN, 40
+fingers of 10 um at L 0.3) has no bars, since the generator contacts both
+ends at that length, and keeps the previous formula's 5.25 ohm. The bias
+block is a schematic and keeps it too.
+
+Stage 1 and the buffer put a licon over both ends of every finger. In stage
+2 the generator's licon sits over one end of each finger only (odd fingers at
+the top, even ones at the bottom), and the other end reaches the bar's licon
+strip through 0.575 um of poly from the gate edge on M3 and 0.530 um on M4.
+Those ends, with the licons no longer lumped, raise M3 from 1.91 to 2.68 ohm
+before any metal is counted.
+
+The feed is the largest new term on four of the gates, and it is fixed by the
+drawing, not by the formula:
+
+- Each of M1's three G1 straps reaches the Cin plate through one via2 and one
+  via3 (3.41 ohm each), 2.48 ohm of G1's 4.25 ohm.
+- VBC's metal3 strap runs 28.45 um at 0.57 um to its riser, and the riser
+  lands on three via3.
+- Each of the buffer's outer gate bars hops to its trunk on metal2 through one
+  via1 at each end (two on M5's middle bar), and VBNC's trunk runs 15.5 and
+  21.1 um on metal1 1.1 um wide.
+
+On the extracted chain the gate resistance now adds 0.31 dB to the NF at
+ss_hot (4.72 against 4.41 dB) and 0.29 dB at tt (3.75 against 3.46 dB), where
+the previous formula added 0.08 and 0.07 dB (4.49 and 3.53 dB);
+``signoff sim signoff/emmlna.toml rg`` and ``sp``, ``--corner ss_hot,tt``. A
+scratch copy of the step with the feed left out gave 4.54 dB at ss_hot and
+3.58 dB at tt, so the feed costs 0.18 and 0.16 dB of it. S21 at ss_hot moves
+from 17.29 to 17.21 dB.
 
 The bars cost capacitance that the sign-off does see. Stage 1's first redraw
 raised G1's capacitance to VSS from 39 to 68 fF and D1 to G1 from 6 to 15 fF,
@@ -816,88 +889,189 @@ a mean of 4.37 dB, a sigma of 0.097 dB and a worst of 4.66 dB, none over 5 dB
 worst, so 100 samples were also run there on seeds other than the locked ones
 (``signoff sim signoff/emmlna.toml sp --corner ss_hot --samples 100 --seed
 7``, extracted). NF has a mean of 4.73 dB, a sigma of 0.111 dB and a worst of
-5.11 dB, and 3 of the 100 exceed 5 dB, before the gate resistance's 0.09 dB.
-The levers of 12.3 and 12.4 do not clear it within the other rows: more
-current at ss_hot raised NF there (M1's headroom), and a higher Rf or a
-smaller Lg costs S11 at ss_cold, where it has 0.6 dB of margin. The case
+5.11 dB, and 3 of the 100 exceed 5 dB, before the gate resistance's 0.31 dB
+(section 12.1). The levers of 12.3 and 12.4 do not clear it within the other
+rows: more current at ss_hot raised NF there (M1's headroom), and a higher Rf
+or a smaller Lg costs S11 at ss_cold, where it has 0.6 dB of margin. The case
 stands in signoff/pending as nf_mismatch_ss_hot.
 
 12.6 Current paths
 ------------------
 
 Every DC path that carries more than 1 mA was drawn to the kit's technology
-LEF ratings at Tj 90 C (met1 and met2 2.8 mA per um, met3 6.8 mA per um, via1
-0.29 mA, via2 0.48 mA and mcon 0.36 mA a cut), for 10 mA in stage 1, 3 mA in
-stage 2 and 7 mA in the buffer. The table gives each path's current at ff_cold
-(diag bench, schematic: M1 5.88 mA, stage 2 1.48 mA, M6 5.46 mA), its
-narrowest metal and cuts as counted on the GDS, and the margin to the rating
-at ff_cold. M1's highest current is 6.81 mA, at ss_hot. No path carries DC
-current in li.
+LEF ratings at Tj 90 C: metal1 and metal2 2.8 mA per um of width, metal3 and
+metal4 6.8 mA per um, and 0.36 mA an mcon, 0.29 mA a via1 and 0.48 mA a via2
+or via3. li has no rating. The current of each path is taken at the highest
+over the locked corners and both supply ends (diag bench on the schematic,
+``signoff sim signoff/emmlna.toml diag --schematic``, with ``--at vdd=1.98``
+for the high end):
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 11 30 29
+   :widths: 20 40 40
+
+   * - Stage
+     - Device current, highest
+     - At each locked corner's own supply
+   * - Stage 1 (M1, RL1)
+     - 7.50 mA, ss_hot at 1.98 V (7.08 mA at ff_hot)
+     - 5.56 tt, 7.06 ss_hot, 6.61 ff_hot, 4.74 ss_cold, 6.04 ff_cold
+   * - Stage 2 (M3, M4)
+     - 1.71 mA, ss_hot at 1.98 V
+     - 1.67 mA at ss_hot
+   * - Buffer (M5, M6c, M6)
+     - 5.65 mA, ff_hot at 1.98 V (5.62 mA at ss_hot)
+     - 5.41 mA at ss_hot
+
+Each path's share of its stage's current follows from where its taps sit,
+each tap taking the current of the fingers nearest to it. The VSS strap of
+stage 1 and the supply straps of stage 2 are given the whole current, since
+the macro's own connection to them is not drawn yet. Where two layers run
+together along a strap with cuts between them, they share its current by
+conductance. Widths are the narrowest drawn along each path, and cut counts
+are those of the path or, for a stripe or a landing, of the one with fewest.
+``make geometry`` counts every figure below on the written GDS and prints the
+margins. The table gives each path at its highest current, with each rating
+in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 11 47 15
 
    * - Path
-     - At ff_cold
-     - Narrowest metal and cuts (rating)
-     - Margin at ff_cold
+     - Current (mA)
+     - Narrowest metal and cuts (rating, mA)
+     - Margin
    * - Stage 1: LP1 pin and riser
-     - 5.9 mA
-     - met3 3.0 um (20.4 mA)
-     - 3.5 x
+     - 7.50
+     - metal3 3.00 um (20.4)
+     - 2.7 x
    * - Stage 1: RL1, each head
-     - 5.9 mA
-     - met1 and met2 head 5.69 um (15.9 mA), 96 mcon, 102 via1, 70 via2
-       (34.6, 29.6, 33.6 mA)
-     - 2.7 x
-   * - Stage 1: OUT1 strap
-     - 2.9 mA along it
-     - met2 and met3 3.07 um (8.6 and 20.9 mA), 164 via2
-     - 3.0 x
-   * - Stage 1: M1c drain and source columns
-     - 1.0 mA each of 6
-     - met2 1.1 um (3.08 mA)
+     - 7.50
+     - metal1 5.69 um (15.9), 96 mcon (34.6), 102 via1 (29.6), 70 via2
+       (33.6)
+     - 2.1 x
+   * - Stage 1: OUT1 strap, along it
+     - 3.75
+     - metal2 and metal3 3.08 um carrying 1.02 and 2.73 mA (8.6 and 20.9),
+       164 via2 (78.7)
+     - 7.7 x
+   * - Stage 1: M1c's columns, 6 to OUT1 and 6 to D1
+     - 1.26 each
+     - metal2 1.10 um (3.08)
+     - 2.4 x
+   * - Stage 1: M1c's drain and source bands
+     - 0.54
+     - metal2 0.64 um (1.79)
+     - 3.3 x
+   * - Stage 1: M1c's stripes
+     - 0.19
+     - metal1 0.23 um (0.64), 3 mcon (1.08), 2 via1 (0.58)
      - 3.1 x
-   * - Stage 1: D1 strap
-     - 1.4 mA along it
-     - met2 and met3 2.4 um (6.7 and 16.3 mA), 675 via2
-     - 4.8 x
-   * - Stage 1: M1's source and drain bands
-     - 0.63 mA
-     - met2 0.6 um (1.68 mA), each stripe 0.11 mA through 2 mcon and 1 via1
-     - 2.7 x
-   * - Stage 1: M1's column landings, VSS and D1 columns
-     - 1.0 and 2.0 mA
-     - 6 via2 (2.88 mA) on each landing, met3 0.8 um (5.4 mA) columns
-     - 2.7 x
+   * - Stage 1: D1 strap, along it
+     - 3.16
+     - metal2 and metal3 2.40 um carrying 0.86 and 2.30 mA (6.7 and 16.3),
+       485 via2 (233)
+     - 7.1 x
+   * - Stage 1: M1's drain and source bands, each row
+     - 0.77
+     - metal2 0.60 um (1.68)
+     - 2.2 x
+   * - Stage 1: M1's column landings
+     - 1.57
+     - 6 via2 (2.88)
+     - 1.8 x
+   * - Stage 1: M1's metal3 columns, 3 to D1 and 3 to VSS
+     - 3.13
+     - metal3 0.80 um (5.44)
+     - 1.7 x
+   * - Stage 1: M1's stripes
+     - 0.13
+     - metal1 0.26 um (0.73), 2 mcon (0.72), 1 via1 (0.29)
+     - 2.2 x
    * - Stage 1: VSS strap and pin
-     - 5.9 mA
-     - met3 3.0 um (20.4 mA), 834 via2
-     - 3.5 x
-   * - Stage 2: VDD strap to M3's sources, OUT2 strap, M4's sources to VSS
-     - 1.5 mA
-     - met2 4.1, 3.0 and 4.1 um (11.5, 8.4, 11.5 mA), 87 via1 on M3's
-       stripes, 30 on M4's
-     - 5.7 x
-   * - Stage 2: M3's drain plates to OUT2
-     - 0.64 mA a side
-     - met2 1.1 um (3.08 mA)
-     - 4.8 x
-   * - Buffer: VDD plate to M5's drains
-     - 5.5 mA
-     - met3 band 1.0 um on each side (6.8 mA), 80 via1, 76 via2
-     - 2.5 x
-   * - Buffer: M5's sources to M6c's drains (S5)
-     - 5.5 mA
-     - met3 band 1.0 um on each side, met1 stripes 0.23 um at 0.27 mA
-       (0.64 mA), 3 via1 a stripe
+     - 7.50
+     - metal2 2.83 um and metal3 3.00 um carrying 1.96 and 5.54 mA (7.9 and
+       20.4), 426 via2 (204)
+     - 3.7 x
+   * - Stage 2: VDD strap over M3's sources
+     - 1.71
+     - metal2 4.10 um (11.5), 87 via1 (25.2)
+     - 6.7 x
+   * - Stage 2: M3's drain plate to the OUT2 strap
+     - 0.76
+     - metal2 1.10 um (3.08), 84 via1 (24.4)
+     - 4.1 x
+   * - Stage 2: OUT2 strap
+     - 1.71
+     - metal2 3.00 um (8.40)
+     - 4.9 x
+   * - Stage 2: M4's drain plate
+     - 0.55
+     - metal2 1.10 um (3.08), 27 via1 (7.83)
+     - 5.6 x
+   * - Stage 2: VSS strap over M4's sources
+     - 1.71
+     - metal2 4.10 um (11.5), 30 via1 (8.70)
+     - 5.1 x
+   * - Stage 2: M4's stripes (M3's carry 0.06 mA)
+     - 0.19
+     - metal1 0.23 um (0.64), 7 mcon (2.52), 3 via1 (0.87)
+     - 3.4 x
+   * - Buffer: VDD plate to M5's lower drains, band and riser
+     - 2.81
+     - metal3 band 1.00 um (6.80), riser 2.10 um (14.3), 38 via2 (18.2)
+     - 2.4 x
+   * - Buffer: VDD plate over M5's upper drains
+     - 2.83
+     - 38 via2 (18.2)
+     - 6.5 x
+   * - Buffer: M5's upper sources to S5, band and riser
+     - 2.86
+     - metal3 band 1.00 um (6.80), riser 2.10 um (14.3), 38 via2 (18.2)
+     - 2.4 x
+   * - Buffer: M5's lower sources onto S5
+     - 2.83
+     - 40 via2 (19.2)
+     - 6.8 x
+   * - Buffer: M5's stripes
+     - 0.14
+     - metal1 0.23 um (0.64), 7 mcon (2.52), 2 via1 (0.58)
+     - 4.1 x
+   * - Buffer: S5 and D6 on M6c's bands
+     - 5.65
+     - 98 via2 each (47.0)
+     - 8.3 x
+   * - Buffer: M6c's stripes
+     - 0.28
+     - metal1 0.23 um (0.64), 14 mcon (5.04), 3 via1 (0.87)
      - 2.3 x
-   * - Buffer: M6c to M6 (D6), M6's sources to VSS
-     - 5.5 mA
-     - met1 stripes 0.23 um at 0.27 mA (0.64 mA), 126 via1 and 360 via2 to
-       the VSS strap (met3 24 um)
+   * - Buffer: D6 plate, M6's sources to the VSS strap
+     - 5.65
+     - metal3 23.3 um (159), 360 via2 on each of M6's bands (173)
+     - 28 x
+   * - Buffer: M6's stripes
+     - 0.28
+     - metal1 0.23 um (0.64), 27 mcon (9.72), 6 via1 (1.74)
      - 2.3 x
+
+No path is over its rating. The lowest margin is 1.7 x, on M1's metal3
+columns, which each take a landing from both rows, followed by the landings'
+six via2 (1.8 x) and RL1's heads (2.1 x). At the 10 mA that stage 1 was drawn
+for, the columns would carry 4.2 mA, 76% of their rating. The via2 counts of
+the D1 and VSS straps (485 and 426) replace the 675 and 834 of the previous
+table.
+
+DC current passes through li in two places. At each of RL1's heads it goes
+from the resistor's 8 licon slots through li to the 96 mcons above them,
+0.94 mA a slot at 7.50 mA. In every source and drain stripe it goes from the
+diffusion's licons through li to the stripe's mcons: 7 licons a stripe at
+0.019 mA each in M1, 0.027 in M1c, 0.009 in M3, 0.027 in M4, 0.020 in M5,
+14 licons at 0.020 mA in M6c and 29 at 0.010 mA in M6. M1's stripes have
+mcons over their band only and M1c's over half their length, so li carries
+up to a stripe's current along 1.5 um of an M1 stripe and 1.1 um of an M1c
+stripe. The other resistor heads, the gate bars and the guard rings carry no
+DC current.
 
 12.7 Out of band
 ----------------

@@ -290,9 +290,11 @@ block a schematic).
        the models (rgatemod 0) and the capacitance-only extraction do not see.
      - serious
      - RF devices redrawn with 2.5 um fingers and a poly bar with licons
-       across both ends (M1 1.0 ohm, M1c 1.2, M3 1.9, M4 6.0, M5 1.8). The
-       rg bench adds each finger's resistance to the sign-off's netlist, and the
-       gap in the sign-off stands in pending as a 'tool:' row.
+       across both ends (M1 4.25 ohm, M1c 4.85, M3 4.00, M4 9.21, M5 7.02,
+       with necks, contacts, bar metal and feeds counted on the GDS, design
+       notes 12.1). The rg bench adds each gate's resistance to the
+       sign-off's netlist, and the gap in the sign-off stands in pending as a
+       'tool:' row.
      - rg bench rows rg_nf and rg_s21: NF 4.79 dB at ss_hot, 4.45 dB at
        ff_hot (extracted). tests/gates.test holds the formula's known
        answers.

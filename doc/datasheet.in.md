@@ -17,7 +17,7 @@ release.
 
 On the extracted chain the noise figure from 3.1 to 5 GHz is at most {{worst emmlna nf}} and S21 at least
 {{worst emmlna s21}} over the five locked corners, for a supply power of {{figure emmlna power tt}} at tt
-(signoff run of signoff/emmlna.toml). With each drawn finger's gate resistance in series with its gate, which
+(signoff run of signoff/emmlna.toml). With each drawn gate's resistance in series with its gate, which
 the kit's models leave out, the noise figure is at most {{worst emmlna rg_nf}} (rg bench of the same run).
 
 ```

@@ -291,9 +291,11 @@ block a schematic).
        the models (rgatemod 0) and the capacitance-only extraction do not see.
      - serious
      - RF devices redrawn with 2.5 um fingers and a poly bar with licons
-       across both ends (M1 1.0 ohm, M1c 1.2, M3 1.9, M4 6.0, M5 1.8). The
-       rg bench adds each finger's resistance to the sign-off's netlist, and the
-       gap in the sign-off stands in pending as a 'tool:' row.
+       across both ends (M1 4.25 ohm, M1c 4.85, M3 4.00, M4 9.21, M5 7.02,
+       with necks, contacts, bar metal and feeds counted on the GDS, design
+       notes 12.1). The rg bench adds each gate's resistance to the
+       sign-off's netlist, and the gap in the sign-off stands in pending as a
+       'tool:' row.
      - rg bench rows rg_nf and rg_s21: NF 4.79 dB at ss_hot, 4.45 dB at
        ff_hot (extracted). tests/gates.test holds the formula's known
        answers.
@@ -469,10 +471,11 @@ with the run that covers each in this release.
        at ff_cold instead of the highest current (M1 7.22 mA at ss_hot and
        1.98 V).
      - minor
-     - Table to be recounted on the GDS at the highest current (M1 7.50 mA at
-       ss_hot and 1.98 V in this release).
-     - Open: the counting script (``make geometry``) is in place, and the
-       recounted table of section 12.6 is not in this release.
+     - Table recounted on the GDS by layout/geometry.py at each path's highest
+       current (M1 7.50 mA at ss_hot and 1.98 V), li paths named.
+     - Design notes 12.6: every path within its rating, the lowest margin
+       1.74 times (M1's metal3 columns); RL1's heads carry 0.94 mA a licon
+       slot through li.
    * - H6
      - Stage 1's size comment and the design notes' statement on the core's
        off state did not follow the design.

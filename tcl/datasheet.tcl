@@ -377,8 +377,13 @@ proc datasheet::config_rows {runs name config pending} {
         set row [dict get $spec name]
         set label [expr {[dict exists $spec about] ? [dict get $spec about] : $row}]
         set where "$name row $row"
+        set conditions {}
         if {[dict exists $spec at]} {
-            fail "$where: rows with 'at' are not read here"
+            set at [dict get $spec at]
+            if {[dict size $at] != 1} {
+                fail "$where: only an 'at' of one parameter is read here"
+            }
+            lassign $at parameter conditions
         }
         if {![dict exists $table $label]} {
             fail "[file join $folder table.md]: no row '$label' ($row)"
@@ -410,6 +415,11 @@ proc datasheet::config_rows {runs name config pending} {
             }
         } else {
             set expected [expr {[dict exists $spec corners] ? [dict get $spec corners] : $corners}]
+            if {[llength $conditions] > 0} {
+                set expected [concat {*}[lmap corner $expected {
+                    lmap value $conditions {format "%s %s=%s" $corner $parameter $value}
+                }]]
+            }
             set seen [lmap entry $entries {lindex $entry 0}]
             foreach corner $expected {
                 if {$corner ni $seen} {

@@ -26,10 +26,10 @@ extracted. The bias block is simulated from its schematic in this release. The I
 release. A power-down pin with a defined wake-up time and a switchable high-gain mode come in the next
 release.
 
-On the extracted chain the noise figure from 3.1 to 5 GHz is at most 4.706 dB at ss_hot and S21 at least
-14.89 dB at ss_hot over the five locked corners, for a supply power of 23.26 mW at tt
-(signoff run of signoff/emmlna.toml). With each drawn finger's gate resistance in series with its gate, which
-the kit's models leave out, the noise figure is at most 4.791 dB at ss_hot (rg bench of the same run).
+On the extracted chain the noise figure from 3.1 to 5 GHz is at most 4.406 dB at ss_hot and S21 at least
+17.32 dB at ss_hot over the five locked corners, for a supply power of 23.72 mW at tt
+(signoff run of signoff/emmlna.toml). With each drawn gate's resistance in series with its gate, which
+the kit's models leave out, the noise figure is at most 4.718 dB at ss_hot (rg bench of the same run).
 
 ```
 RFIN --[Lg 2 nH]--> emmlna_stage1 --OUT1--[Ls12 1 nH]--> emmlna_stage2 --OUT2--[Lp2 3 nH]--> emmlna_buffer --> RFOUT
@@ -82,13 +82,13 @@ The worst figure of each binding row over the crossings is listed below.
 
 | Row          | Limit                      | Worst figure | Crossing                                        | Met |
 |--------------|----------------------------|--------------|-------------------------------------------------|-----|
-| nf           | at most 5                  | 4.632 dB     | fs, 1.62 V, 85 C, resistors and capacitors low  | yes |
-| p1db         | at least -24               | -21.96 dBm   | fs, 1.62 V, 0 C, resistors and capacitors high  | yes |
-| pulse        | at least -1.5, at most 1.5 | -1.404 dB    | fs, 1.62 V, 85 C, resistors and capacitors high | yes |
-| rollett_k    | at least 1                 | 17.85        | sf, 1.98 V, 0 C, resistors and capacitors low   | yes |
-| s11          | at most -7                 | -7.251 dB    | fs, 1.62 V, 85 C, resistors and capacitors high | yes |
-| s21          | at least 10                | 14.9 dB      | fs, 1.62 V, 85 C, resistors and capacitors low  | yes |
-| s22          | at most -8                 | -15.4 dB     | ff, 1.62 V, 0 C, resistors and capacitors low   | yes |
+| nf           | at most 5                  | 4.327 dB     | fs, 1.62 V, 85 C, resistors and capacitors low  | yes |
+| p1db         | at least -24               | -23.42 dBm   | ff, 1.62 V, 85 C, resistors and capacitors high | yes |
+| pulse        | at least -1.5, at most 1.5 | -1.326 dB    | fs, 1.62 V, 85 C, resistors and capacitors high | yes |
+| rollett_k    | at least 1                 | 15.45        | sf, 1.98 V, 0 C, resistors and capacitors low   | yes |
+| s11          | at most -7                 | -7.347 dB    | fs, 1.62 V, 85 C, resistors and capacitors high | yes |
+| s21          | at least 10                | 17.34 dB     | fs, 1.62 V, 85 C, resistors and capacitors low  | yes |
+| s22          | at most -8                 | -15.59 dB    | ff, 1.62 V, 0 C, resistors and capacitors low   | yes |
 | stability_mu | at least 1                 | 1.047        | ff, 1.62 V, 0 C, resistors and capacitors low   | yes |
 
 ## 4 Electrical characteristics
@@ -115,38 +115,41 @@ Each binding row is listed below with its least and greatest figure over the loc
 each fell, its figure at tt, its limit, and whether the sign-off found it met. A row that the specification
 states at tt alone has one figure.
 
-| Row                                                                                                           | Least                 | Typical      | Greatest               | Limit                         | Met | Run           |
-|---------------------------------------------------------------------------------------------------------------|-----------------------|--------------|------------------------|-------------------------------|-----|---------------|
-| Noise figure, 3.1 to 5 GHz, coil losses included                                                              | 3.258 dB (ff_cold)    | 3.653 dB     | 4.706 dB (ss_hot)      | at most 5 dB                  | yes | emmlna        |
-| S21, 3.1 to 5 GHz                                                                                             | 14.89 dB (ss_hot)     | 17.35 dB     | 17.57 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
-| S11, 3.1 to 5 GHz                                                                                             | -9.869 dB (ff_cold)   | -8.546 dB    | -7.601 dB (ss_cold)    | at most -7 dB                 | yes | emmlna        |
-| S22, 3.1 to 5 GHz                                                                                             | -21.02 dB (ss_cold)   | -19.13 dB    | -15.21 dB (ff_cold)    | at most -8 dB                 | yes | emmlna        |
-| Input 1 dB compression point at 4 GHz                                                                         | -21.79 dBm (ss_cold)  | -20.73 dBm   | -18.99 dBm (ss_hot)    | at least -24 dBm              | yes | emmlna        |
-| Rollett K, 0.1 to 15 GHz                                                                                      | 19.72 (ff_cold)       | 24.73        | 29.17 (ss_cold)        | at least 1                    | yes | emmlna        |
-| Edwards-Sinsky mu, 0.1 to 15 GHz (unconditional stability)                                                    | 1.047 (ff_cold)       | 1.067        | 1.09 (ss_cold)         | at least 1                    | yes | emmlna        |
-| Monocycle output peak against the S21 prediction at 4 GHz                                                     | -1.021 dB (ss_cold)   | -0.6704 dB   | 0.007578 dB (ff_cold)  | at least -1.5, at most 1.5 dB | yes | emmlna        |
-| Real-number model S21 at 4 GHz against the transistors                                                        | -0.1684 dB (ff_cold)  | 0.04147 dB   | 0.1356 dB (ss_hot)     | at least -1, at most 1 dB     | yes | emmlna        |
-| Whole circuit in transient, 4 GHz tone gain, every corner                                                     | 15.22 dB (ss_hot)     | 17.67 dB     | 17.86 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
-| Supply current within 1% of its final value after the supply ramp                                             | 434.4 ns (ss_hot)     | 582.9 ns     | 738.8 ns (ss_cold)     | at most 1000 ns               | yes | emmlna        |
-| Output peak to peak with no input, after start-up (no oscillation)                                            | 4.586e-09 mV (ff_hot) | 2.197e-08 mV | 2.666e-07 mV (ss_cold) | at most 10 mV                 | yes | emmlna        |
-| Phase margin of the bias block's replica feedback loop (each feedback amplifier's stability is shown)         | 52.38 deg (ss_hot)    | 61.11 deg    | 67.5 deg (ff_hot)      | at least 45 deg               | yes | emmlna        |
-| Supply power at typical, 1.8 V and 27 C                                                                       | one corner            | 23.26 mW     | one corner             | at most 24 mW                 | yes | emmlna        |
-| Whole circuit in transient, 4 GHz tone gain, typical corner                                                   | one corner            | 17.67 dB     | one corner             | at least 10 dB                | yes | emmlna        |
-| Noise figure, 3.1 to 5 GHz, with each drawn finger's gate resistance                                          | 3.331 dB (ff_cold)    | 3.73 dB      | 4.791 dB (ss_hot)      | at most 5 dB                  | yes | emmlna        |
-| S21, 3.1 to 5 GHz, with each drawn finger's gate resistance                                                   | 14.87 dB (ss_hot)     | 17.33 dB     | 17.49 dB (ss_cold)     | at least 10 dB                | yes | emmlna        |
-| Noise figure of the whole chain, 3.1 to 5 GHz, coil losses included, with the input stage drawn and extracted | 3.23 dB (ff_cold)     | 3.583 dB     | 4.588 dB (ss_hot)      | at most 5 dB                  | yes | emmlna_stage1 |
-| S21 of the whole chain, 3.1 to 5 GHz, with the second stage drawn and extracted                               | 15.07 dB (ff_hot)     | 17.5 dB      | 18.31 dB (ss_cold)     | at least 10 dB                | yes | emmlna_stage2 |
-| S22 of the whole chain, 3.1 to 5 GHz, with the output buffer drawn and extracted                              | -21.77 dB (ss_cold)   | -19.57 dB    | -15.33 dB (ff_cold)    | at most -8 dB                 | yes | emmlna_buffer |
+| Row                                                                                                           | Least                       | Typical      | Greatest                   | Limit                         | Met | Run           |
+|---------------------------------------------------------------------------------------------------------------|-----------------------------|--------------|----------------------------|-------------------------------|-----|---------------|
+| Noise figure, 3.1 to 5 GHz, coil losses included                                                              | 3.064 dB (ff_cold)          | 3.46 dB      | 4.406 dB (ss_hot)          | at most 5 dB                  | yes | emmlna        |
+| S21, 3.1 to 5 GHz                                                                                             | 17.32 dB (ss_hot)           | 19.6 dB      | 19.6 dB (tt)               | at least 10 dB                | yes | emmlna        |
+| S11, 3.1 to 5 GHz                                                                                             | -10.64 dB (ff_cold)         | -9.001 dB    | -7.79 dB (ss_cold)         | at most -7 dB                 | yes | emmlna        |
+| S22, 3.1 to 5 GHz                                                                                             | -21.32 dB (ss_cold)         | -19.52 dB    | -15.39 dB (ff_cold)        | at most -8 dB                 | yes | emmlna        |
+| Input 1 dB compression point at 4 GHz                                                                         | -23.2 dBm (ss_cold)         | -22.38 dBm   | -20.73 dBm (ss_hot)        | at least -24 dBm              | yes | emmlna        |
+| Rollett K, 0.1 to 15 GHz                                                                                      | 17.22 (ff_cold)             | 22.09        | 26.7 (ss_cold)             | at least 1                    | yes | emmlna        |
+| Edwards-Sinsky mu, 0.1 to 15 GHz (unconditional stability)                                                    | 1.047 (ff_cold)             | 1.067        | 1.09 (ss_cold)             | at least 1                    | yes | emmlna        |
+| Monocycle output peak against the S21 prediction at 4 GHz                                                     | -0.9895 dB (ss_cold)        | -0.6993 dB   | -0.08744 dB (ff_cold)      | at least -1.5, at most 1.5 dB | yes | emmlna        |
+| Real-number model S21 at 4 GHz against the transistors                                                        | -0.4796 dB (ff_cold)        | -0.07259 dB  | 0.1104 dB (ss_cold)        | at least -1, at most 1 dB     | yes | emmlna        |
+| Whole circuit in transient, 4 GHz tone gain, every corner                                                     | 17.61 dB (ss_hot)           | 19.88 dB     | 19.92 dB (ff_cold)         | at least 10 dB                | yes | emmlna        |
+| Supply current within 1% of its final value after the supply ramp                                             | 449.3 ns (ss_hot)           | 602.3 ns     | 762 ns (ss_cold)           | at most 1000 ns               | yes | emmlna        |
+| Output peak to peak with no input, after start-up (no oscillation)                                            | 4.844e-09 mV (ff_cold)      | 2.557e-08 mV | 2.985e-07 mV (ss_cold)     | at most 10 mV                 | yes | emmlna        |
+| Phase margin of the bias block's replica feedback loop (each feedback amplifier's stability is shown)         | 52.28 deg (ss_hot)          | 60.89 deg    | 67.8 deg (ff_hot)          | at least 45 deg               | yes | emmlna        |
+| Supply power at typical, 1.8 V and 27 C                                                                       | one corner                  | 23.72 mW     | one corner                 | at most 24 mW                 | yes | emmlna        |
+| Whole circuit in transient, 4 GHz tone gain, typical corner                                                   | one corner                  | 19.88 dB     | one corner                 | at least 10 dB                | yes | emmlna        |
+| Noise figure, 3.1 to 5 GHz, with each drawn finger's gate resistance                                          | 3.339 dB (ff_cold)          | 3.748 dB     | 4.718 dB (ss_hot)          | at most 5 dB                  | yes | emmlna        |
+| S21, 3.1 to 5 GHz, with each drawn finger's gate resistance                                                   | 17.21 dB (ss_hot)           | 19.49 dB     | 19.49 dB (tt)              | at least 10 dB                | yes | emmlna        |
+| Supply current with IREF absent, the reference source's leakage included                                      | 0.3039 uA (ss_hot vdd=1.62) | none         | 1.049 uA (ff_hot vdd=1.98) | at most 5 uA                  | yes | emmlna        |
+| Peak of M1's current over its settled value when IREF arrives 200 us after VDD                                | 1 (tt vdd=1.62)             | none         | 1 (tt vdd=1.62)            | at most 1.2                   | yes | emmlna        |
+| Noise figure of the whole chain, 3.1 to 5 GHz, coil losses included, with the input stage drawn and extracted | 3.037 dB (ff_cold)          | 3.4 dB       | 4.31 dB (ss_hot)           | at most 5 dB                  | yes | emmlna_stage1 |
+| S21 of the whole chain, 3.1 to 5 GHz, with the second stage drawn and extracted                               | 17.47 dB (ff_hot)           | 19.76 dB     | 20.42 dB (ss_cold)         | at least 10 dB                | yes | emmlna_stage2 |
+| S22 of the whole chain, 3.1 to 5 GHz, with the output buffer drawn and extracted                              | -22.42 dB (ss_cold)         | -20.2 dB     | -15.57 dB (ff_cold)        | at most -8 dB                 | yes | emmlna_buffer |
 
 ### 4.2 Mismatch rows
 
 The S21 row is also run with 10 fixed-seed mismatch samples at tt, and the NF row with 10 at tt and 10 at
 ff_hot. The table gives the least and greatest sample of each.
 
-| Row                                                                                    | Samples | Least    | Greatest | Limit          | Met | Run    |
-|----------------------------------------------------------------------------------------|---------|----------|----------|----------------|-----|--------|
-| S21, 3.1 to 5 GHz, 10 mismatch samples                                                 | 10      | 16.39 dB | 17.4 dB  | at least 10 dB | yes | emmlna |
-| Noise figure, 3.1 to 5 GHz, 10 mismatch samples at tt and at ff_hot, where it is worst | 20      | 3.53 dB  | 4.556 dB | at most 5 dB   | yes | emmlna |
+| Row                                                                                              | Samples | Least    | Greatest | Limit          | Met | Run    |
+|--------------------------------------------------------------------------------------------------|---------|----------|----------|----------------|-----|--------|
+| S21, 3.1 to 5 GHz, 10 mismatch samples                                                           | 10      | 18.58 dB | 19.65 dB | at least 10 dB | yes | emmlna |
+| Noise figure, 3.1 to 5 GHz, 10 mismatch samples at tt and at both hot corners, where it is worst | 30      | 3.364 dB | 4.498 dB | at most 5 dB   | yes | emmlna |
+| Noise figure, 3.1 to 5 GHz, with each drawn finger's gate resistance, 10 mismatch samples        | 30      | 3.651 dB | 4.811 dB | at most 5 dB   | yes | emmlna |
 
 ### 4.3 Stretch rows
 
@@ -154,9 +157,9 @@ The stretch rows of the specification are printed and gate nothing.
 
 | Row                | Least               | Typical   | Greatest            | Limit          | Met | Run    |
 |--------------------|---------------------|-----------|---------------------|----------------|-----|--------|
-| s11_stretch        | -9.869 dB (ff_cold) | -8.546 dB | -7.601 dB (ss_cold) | at most -10 dB | no  | emmlna |
-| s22_stretch        | -21.02 dB (ss_cold) | -19.13 dB | -15.21 dB (ff_cold) | at most -10 dB | yes | emmlna |
-| nf_typical_stretch | one corner          | 3.653 dB  | one corner          | at most 4 dB   | yes | emmlna |
+| s11_stretch        | -10.64 dB (ff_cold) | -9.001 dB | -7.79 dB (ss_cold)  | at most -10 dB | no  | emmlna |
+| s22_stretch        | -21.32 dB (ss_cold) | -19.52 dB | -15.39 dB (ff_cold) | at most -10 dB | yes | emmlna |
+| nf_typical_stretch | one corner          | 3.46 dB   | one corner          | at most 4 dB   | yes | emmlna |
 
 ## 5 Typical curves
 
@@ -199,7 +202,7 @@ edge, where S11 was worst. The same trade is made in *Design of a UWB Low-Noise 
 Passive UHF Tag with Energy Harvesting for Sensing and Monitoring of Vital Signs* (master's dissertation,
 2024), section 2.4.2.1, where feedback gives a wideband match with less input inductance and so less noise
 from low-Q on-chip coils. Rf's noise is the largest share after M1's at the hot corners, so Rf is as high as
-the match allows. S11 is at most -7.601 dB at ss_cold and the noise figure at most 4.706 dB at ss_hot.
+the match allows. S11 is at most -7.79 dB at ss_cold and the noise figure at most 4.406 dB at ss_hot.
 
 ### 6.2 Upper band edge at 5 GHz
 
@@ -209,20 +212,20 @@ receiver clear of the crowded 5 to 6 GHz WLAN band, whose narrowband transmitter
 impulse-radio signal. The dissertation cited in 6.1 names 5 to 6 GHz as the band where other protocols
 interfere most (section 2.4.2.3), and the impulse receivers that it surveys work from 3 to 5 GHz (section
 2.3.2). S21 is still held up to about 7 GHz by Lp2, because the monocycle's spectrum reaches past the band
-and its output peak must stay within 1.5 dB of the S21 prediction. That error is at worst -1.02 dB at ss_cold.
+and its output peak must stay within 1.5 dB of the S21 prediction. That error is at worst -0.9895 dB at ss_cold.
 
 ### 6.3 Current-reuse stage
 
 Stage 2 stacks the PMOS M3 over the NMOS M4, so both carry the same 1.5 mA and their transconductances add.
 The stage gets two devices' gain from one current, which matters because supply power is limited to 24 mW
-at tt and stands at 23.26 mW (startup bench). Rf2-Cf2 shunt feedback sets a modest, flat gain, and
+at tt and stands at 23.72 mW (startup bench). Rf2-Cf2 shunt feedback sets a modest, flat gain, and
 the stage is sized near gm/Id 10 so that its input capacitance on OUT1 stays small. M4 is an nfet_01v8_lvt,
 as the specification allows where headroom needs it, and M3 biases itself from OUT2 through Rls with a level
 shift, so OUT2 stays high enough for M4 at ss_cold. VB2 comes from a replica of the whole M3 over M4 stack
 with an lvt copy of M4, because a replica of the wrong device would let M4 take 8 to 18 mA (design review,
 finding R4). The dissertation cited in 6.1 describes current reuse as a way to add gain without much more
 power, used beside another stage rather than alone (section 2.4.2.7). With stage 2 alone extracted, S21 is at least
-15.07 dB at ff_hot (signoff run of signoff/emmlna_stage2.toml).
+17.47 dB at ff_hot (signoff run of signoff/emmlna_stage2.toml).
 
 ### 6.4 The lvt follower and its series resistor
 
@@ -232,7 +235,7 @@ half-cycle at -24 dBm (design review, finding R6). M5 is therefore an nfet_01v8_
 0.77 V at ss_cold (diag bench, schematic). The follower alone has 19 to 32 ohm of output resistance, which
 would leave S22 between -7 and -13 dB (design review, finding m8), so Rs of about 28 ohm sits ahead of Cout.
 Rs is four wide res_high_po legs in parallel, because one leg's head resistance alone is near 60 ohm. S22 is
-at most -15.21 dB at ff_cold and input P1dB at least -21.79 dBm at ss_cold.
+at most -15.39 dB at ff_cold and input P1dB at least -23.2 dBm at ss_cold.
 
 ### 6.5 The cascode mirror, its replicas and stage 1's reference
 
@@ -243,14 +246,16 @@ drain voltage. Replicas of another finger width drifted by up to 30% against the
 Supply power is bounded at tt alone, while the noise figure is worst at the hot corners, so M1's reference
 adds the current of a PTAT core (two weak-inversion devices one against four over a res_high_po) to a share
 of the master. M1 then carries 5.6 mA at tt, 6.5 mA at ff_hot and 6.9 mA at ss_hot, and 4.8 mA at ss_cold
-(diag bench, schematic). The master's injection keeps the core out of its off state whenever IREF flows, and
-every branch is off with IREF absent. M1c's gate is fed from a wide-swing cascode bias that holds M1's drain
+(diag bench, schematic). The master's injection keeps the core out of its off state whenever IREF flows. With
+IREF absent a detector on the pin holds every branch off, and the supply draws at most
+1.049 uA at ff_hot vdd=1.98. When IREF then arrives, the peak of M1's current over its settled value is
+1 at tt vdd=1.62 (late bench, design notes, section 12.11). M1c's gate is fed from a wide-swing cascode bias that holds M1's drain
 near 0.43 V at tt whatever the supply, and leaves the IREF pin well below the 1.1 V that a real current
 source from VDD allows. VB2 is held by a feedback loop whose phase margin is at least
-52.38 deg at ss_hot (loop bench). Every bias gate inside a stage has a local MIM bypass, so
+52.28 deg at ss_hot (loop bench). Every bias gate inside a stage has a local MIM bypass, so
 cascode and sink gates are RF grounds (design review, finding R2), and each bias feed takes at least 37 dB
 off the bias block's noise at 3.1 GHz (design notes, section 12.8). The supply current settles within 1% in
-738.8 ns at ss_cold after the supply ramp (startup bench).
+762 ns at ss_cold after the supply ramp (startup bench).
 
 ### 6.6 Coils with a Q of 10 outside the core
 
@@ -303,26 +308,26 @@ The README (section 2, Results) gives each binding row at its worst corner on th
 the noise figure and S21, with the drawn gates' resistance from the rg bench. Both come from `signoff run
 signoff/emmlna.toml` at the five locked corners. It reads as follows.
 
-| Row                                         | Limit                      | Extracted, worst corner | With gate resistance |
-|---------------------------------------------|----------------------------|-------------------------|----------------------|
-| NF, 3.1 to 5 GHz                            | at most 5 dB               | 4.71 dB, ss_hot         | 4.79 dB, ss_hot      |
-| S21, 3.1 to 5 GHz                           | at least 10 dB             | 14.9 dB, ss_hot         | 14.9 dB, ss_hot      |
-| S11, 3.1 to 5 GHz                           | at most -7 dB              | -7.60 dB, ss_cold       | no rg row            |
-| S22, 3.1 to 5 GHz                           | at most -8 dB              | -15.2 dB, ff_cold       | no rg row            |
-| Input P1dB at 4 GHz                         | at least -24 dBm           | -21.8 dBm, ss_cold      | no rg row            |
-| Rollett K, 0.1 to 15 GHz                    | above 1                    | 19.7, ff_cold           | no rg row            |
-| mu, 0.1 to 15 GHz                           | above 1                    | 1.047, ff_cold          | no rg row            |
-| Monocycle peak against S21 at 4 GHz         | within 1.5 dB              | -1.02 dB, ss_cold       | no rg row            |
-| 4 GHz tone gain, whole circuit in transient | at least 10 dB             | 15.2 dB, ss_hot         | no rg row            |
-| Supply current settled to 1% after the ramp | at most 1000 ns            | 739 ns, ss_cold         | no rg row            |
-| Output with no input after start-up         | at most 10 mV peak to peak | under 1e-6 mV           | no rg row            |
-| VB2 replica loop phase margin               | at least 45 degrees        | 52.4, ss_hot            | no rg row            |
-| Supply power at tt                          | at most 24 mW              | 23.26 mW                | no rg row            |
-| S21, 10 mismatch samples at tt              | at least 10 dB             | 16.4 dB                 | no rg row            |
-| NF, 10 mismatch samples at tt and at ff_hot | at most 5 dB               | 4.56 dB, ff_hot         | no rg row            |
-| Model S21 at 4 GHz against the transistors  | within 1 dB                | -0.17 dB, ff_cold       | no rg row            |
+| Row                                              | Limit                      | Extracted, worst corner | With gate resistance |
+|--------------------------------------------------|----------------------------|-------------------------|----------------------|
+| NF, 3.1 to 5 GHz                                 | at most 5 dB               | 4.41 dB, ss_hot         | 4.72 dB, ss_hot      |
+| S21, 3.1 to 5 GHz                                | at least 10 dB             | 17.3 dB, ss_hot         | 17.2 dB, ss_hot      |
+| S11, 3.1 to 5 GHz                                | at most -7 dB              | -7.79 dB, ss_cold       | no rg row            |
+| S22, 3.1 to 5 GHz                                | at most -8 dB              | -15.4 dB, ff_cold       | no rg row            |
+| Input P1dB at 4 GHz                              | at least -24 dBm           | -23.2 dBm, ss_cold      | no rg row            |
+| Rollett K, 0.1 to 15 GHz                         | above 1                    | 17.2, ff_cold           | no rg row            |
+| mu, 0.1 to 15 GHz                                | above 1                    | 1.047, ff_cold          | no rg row            |
+| Monocycle peak against S21 at 4 GHz              | within 1.5 dB              | -0.99 dB, ss_cold       | no rg row            |
+| 4 GHz tone gain, whole circuit in transient      | at least 10 dB             | 17.6 dB, ss_hot         | no rg row            |
+| Supply current settled to 1% after the ramp      | at most 1000 ns            | 762 ns, ss_cold         | no rg row            |
+| Output with no input after start-up              | at most 10 mV peak to peak | under 1e-6 mV           | no rg row            |
+| VB2 replica loop phase margin                    | at least 45 degrees        | 52.3, ss_hot            | no rg row            |
+| Supply power at tt                               | at most 24 mW              | 23.72 mW                | no rg row            |
+| S21, 10 mismatch samples at tt                   | at least 10 dB             | 18.6 dB                 | no rg row            |
+| NF, 10 mismatch samples at tt, ff_hot and ss_hot | at most 5 dB               | 4.50 dB, ss_hot         | 4.81 dB, ss_hot      |
+| Model S21 at 4 GHz against the transistors       | within 1 dB                | -0.48 dB, ff_cold       | no rg row            |
 
-> NF is 4.36 dB at ff_hot (4.45 dB with gate resistance), where the previous release had 4.98 dB with no gate resistance counted, and ss_hot is now the worst corner. Under mismatch, 300 samples at ff_hot stay under 4.66 dB, while 3 of 100 samples at ss_hot, which the locked mismatch row does not run, exceed 5 dB (`signoff sim` of the sp bench on the same extracted chain, design notes, sections 9 and 12.5, listed in `signoff/pending`). The stretch rows stand as follows: NF at tt 3.65 dB (at most 4 dB, met), S22 -15.2 dB (at most -10 dB, met), S11 -7.60 dB at ss_cold (at most -10 dB, missed). The margin work (finger width, gate bars, stage 1's reference, the match) is described in the design notes, section 12, with the 300-sample mismatch run at ff_hot.
+> The project's own rows in the same run are met as well. With IREF absent the supply draws at most 1.05 uA (ff_hot at 1.98 V, limit 5 uA), and when the reference arrives 200 us after the supply, M1's current rises to its settled value without passing it (peak over settled 1.000 at every corner and both supply ends, limit 1.2). Both come from the late bench, at the five corners and at 1.62 and 1.98 V.
 
 ## 8 The model
 
@@ -344,22 +349,22 @@ parameters. The fitted parameters are listed below, with the magnitude misfit of
 
 | Corner  | Gain at 4 GHz | Lower edge | Upper edge | Upper pole-pair Q | NF at 4 GHz | Input P1dB | Fit misfit, rms |
 |---------|---------------|------------|------------|-------------------|-------------|------------|-----------------|
-| tt      | 17.83 dB      | 72.52 MHz  | 5.806 GHz  | 1.467             | 3.296 dB    | -20.73 dBm | 0.335 dB        |
-| ss_hot  | 15.44 dB      | 69.9 MHz   | 6.059 GHz  | 1.19              | 4.328 dB    | -18.99 dBm | 0.5954 dB       |
-| ss_cold | 18.11 dB      | 56.35 MHz  | 5.548 GHz  | 1.29              | 3.154 dB    | -21.79 dBm | 0.2502 dB       |
-| ff_cold | 17.43 dB      | 102 MHz    | 6.14 GHz   | 1.816             | 2.95 dB     | -19.62 dBm | 0.3848 dB       |
-| ff_hot  | 15.67 dB      | 92.66 MHz  | 5.969 GHz  | 1.571             | 3.989 dB    | -19.52 dBm | 0.4096 dB       |
+| tt      | 19.97 dB      | 89.43 MHz  | 5.589 GHz  | 1.714             | 3.107 dB    | -22.38 dBm | 0.585 dB        |
+| ss_hot  | 17.76 dB      | 80.72 MHz  | 5.72 GHz   | 1.516             | 4.024 dB    | -20.73 dBm | 0.2529 dB       |
+| ss_cold | 20.13 dB      | 67 MHz     | 5.384 GHz  | 1.454             | 3 dB        | -23.2 dBm  | 0.5975 dB       |
+| ff_cold | 19.57 dB      | 131.4 MHz  | 5.858 GHz  | 2.202             | 2.758 dB    | -21.4 dBm  | 0.5809 dB       |
+| ff_hot  | 17.85 dB      | 113.9 MHz  | 5.712 GHz  | 1.907             | 3.701 dB    | -21.25 dBm | 0.5924 dB       |
 
 The model is compared with the transistors at 4 GHz on S21, which the locked row model_s21 holds within
 1 dB, and on the noise figure and input P1dB, which are printed only.
 
 | Corner  | S21, model | S21, transistors | S21 error   | NF, model | NF, transistors | P1dB, model | P1dB, transistors |
 |---------|------------|------------------|-------------|-----------|-----------------|-------------|-------------------|
-| tt      | 17.83 dB   | 17.79 dB         | 0.04147 dB  | 3.311 dB  | 3.296 dB        | -20.69 dBm  | -20.73 dBm        |
-| ss_hot  | 15.44 dB   | 15.3 dB          | 0.1356 dB   | 4.352 dB  | 4.328 dB        | -18.95 dBm  | -18.99 dBm        |
-| ss_cold | 18.11 dB   | 18.02 dB         | 0.09461 dB  | 3.177 dB  | 3.154 dB        | -21.73 dBm  | -21.79 dBm        |
-| ff_cold | 17.43 dB   | 17.6 dB          | -0.1684 dB  | 2.957 dB  | 2.95 dB         | -19.59 dBm  | -19.62 dBm        |
-| ff_hot  | 15.67 dB   | 15.69 dB         | -0.02368 dB | 3.999 dB  | 3.989 dB        | -19.5 dBm   | -19.52 dBm        |
+| tt      | 19.97 dB   | 20.04 dB         | -0.07259 dB | 3.115 dB  | 3.107 dB        | -22.31 dBm  | -22.38 dBm        |
+| ss_hot  | 17.76 dB   | 17.72 dB         | 0.03687 dB  | 4.037 dB  | 4.024 dB        | -20.69 dBm  | -20.73 dBm        |
+| ss_cold | 20.13 dB   | 20.02 dB         | 0.1104 dB   | 3.017 dB  | 3 dB            | -23.1 dBm   | -23.2 dBm         |
+| ff_cold | 19.57 dB   | 20.05 dB         | -0.4796 dB  | 2.762 dB  | 2.758 dB        | -21.35 dBm  | -21.4 dBm         |
+| ff_hot  | 17.85 dB   | 18.12 dB         | -0.2654 dB  | 3.704 dB  | 3.701 dB        | -21.2 dBm   | -21.25 dBm        |
 
 The model's monocycle (model/emmlna_tb.sv, the pulse bench's Gaussian monocycle) peaks 0.93 dB under its own
 S21 prediction at tt, against 0.67 dB for the transistors in the pulse bench (`make model-pulse` on this
@@ -409,8 +414,8 @@ drawn stage's fault in its layout script, so that each fault is simulated.
 
 | Fault                     | Configuration | Planted bug                                                          | Must fail | Result                                                                                                                                                                                                                         |
 |---------------------------|---------------|----------------------------------------------------------------------|-----------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| bias_loop_inputs_swapped  | emmlna        | The VB2 comparator's inputs are swapped.                             | spec:s21  | pass, caught by spec:s21: 0.3449794 dB (at least 10) at ss_cold; 5 values from 0.34498 to 14.916, 4 outside                                                                                                                    |
-| lp2_digit_slipped         | emmlna        | Lp2 is typed as 30 nH in place of 3 nH.                              | spec:s21  | pass, caught by spec:s21: 2.479163 dB (at least 10) at ff_hot; 5 values from 2.4792 to 5.2341, 5 outside                                                                                                                       |
+| bias_loop_inputs_swapped  | emmlna        | The VB2 comparator's inputs are swapped.                             | spec:s21  | pass, caught by spec:s21: -0.3534047 dB (at least 10) at ss_cold; 5 values from -0.3534 to 13.431, 4 outside                                                                                                                   |
+| lp2_digit_slipped         | emmlna        | Lp2 is typed as 35 nH in place of 3.5 nH.                            | spec:s21  | pass, caught by spec:s21: 3.131223 dB (at least 10) at ff_hot; 5 values from 3.1312 to 5.535, 5 outside                                                                                                                        |
 | stage1_vbc_bypass_undrawn | emmlna_stage1 | Stage 1's VBC bypass bank (XCbca and XCbcb, 2.5 pF) is left undrawn. | lvs       | pass, caught by lvs:emmlna_stage1: cap_mim_m3_1: 3 in the layout, 4 in the schematic (parallel ones as one); in the layout, port VBC lacks 1 cap_mim_m3_1 top plate; in the layout, port VSS lacks 1 cap_mim_m3_1 bottom plate |
 
 ### 9.3 Sign-off verdicts
@@ -430,20 +435,20 @@ pending list, and only SIGNOFF PASS is signed off.
 Every item of the pending list is listed below with its reason. The figure is the worst one of the run for a
 row of the sign-off, and an item judged outside the sign-off gives its figure in the reason.
 
-| Item                   | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                 | Figure |
-|------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------|
-| s11_stretch            | stretch row, gates nothing: S11 -7.60 dB at ss_cold against the stretch bar of -10 dB (signoff run signoff/emmlna.toml, three stages extracted); Lg near 2.6 nH would meet it at about 0.3 dB of NF at ss_hot, so it was not pursued (emmlna design notes, section 12.4)                                                                                                                                                               | none   |
-| gate_resistance        | tool: the kit's MOS models carry no gate resistance (rgatemod 0) and the sign-off extracts capacitance only, so no locked row sees the drawn gates' resistance; the rg bench stands in (own rows rg_nf and rg_s21 in signoff/emmlna.toml, each finger's distributed gate resistance in series with its gate on the sign-off's netlist): worst NF 4.79 dB at ss_hot (signoff run signoff/emmlna.toml, rg bench, three stages extracted) | none   |
-| nf_mismatch_ss_hot     | NF under mismatch at ss_hot, a corner where the locked mismatch row does not run, misses in 3 of 100 samples: worst 5.11 dB, mean 4.73 dB, sigma 0.11 dB (signoff sim signoff/emmlna.toml sp --corner ss_hot --samples 100 --seed 7, three stages extracted), before the drawn gates' 0.09 dB; the levers tried trade it against S11 at ss_cold or M1's headroom (emmlna design notes, section 12.5)                                   | none   |
-| emmlna:spec:pd_current | not built yet: the power-down pin and its wake bench come with the next release step                                                                                                                                                                                                                                                                                                                                                   | none   |
-| emmlna:spec:wake       | not built yet: the power-down pin and its wake bench come with the next release step                                                                                                                                                                                                                                                                                                                                                   | none   |
-| emmlna:spec:hg_step    | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
-| emmlna:spec:hg_nf      | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
-| emmlna:spec:hg_s21     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
-| emmlna:spec:hg_s11     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
-| emmlna:spec:hg_s22     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
-| emmlna:spec:hg_k       | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
-| emmlna:spec:hg_mu      | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                     | none   |
-| emmlna:spec:hg_pulse   | not built yet: the pulse bench's high-gain run comes with the high-gain mode                                                                                                                                                                                                                                                                                                                                                           | none   |
-| emmlna:spec:hg_p1db    | not built yet: the p1db bench's high-gain run comes with the high-gain mode                                                                                                                                                                                                                                                                                                                                                            | none   |
-| emmlna_core            | not built yet: the drawn macro (bias block drawn, decoupling, package network) and its configuration, whose locked limits file is copied and not used yet                                                                                                                                                                                                                                                                              | none   |
+| Item                   | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                              | Figure |
+|------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|--------|
+| s11_stretch            | stretch row, gates nothing: S11 -7.79 dB at ss_cold against the stretch bar of -10 dB (signoff run signoff/emmlna.toml, three stages extracted); Lg near 2.6 nH would meet it at about 0.3 dB of NF at ss_hot, and the noise margin took precedence (emmlna design notes, sections 12.4 and 13.2)                                                                                                                                                                                                                                   | none   |
+| gate_resistance        | tool: the kit's MOS models carry no gate resistance (rgatemod 0) and the sign-off extracts capacitance only, so no locked row sees the drawn gates' resistance; the rg bench stands in (own rows rg_nf, rg_s21 and rg_nf_mismatch in signoff/emmlna.toml, each finger's distributed gate resistance in series with its gate on the sign-off's netlist): worst NF 4.72 dB at ss_hot, 4.81 dB over 10 mismatch samples (signoff sim signoff/emmlna.toml rg, every part of each drawn gate counted on the GDS, three stages extracted) | none   |
+| nf_margin_aim          | NF with the drawn gates' resistance aimed at 4.50 dB at every corner, to leave 0.15 dB for the mode switches, the drawn macro and the package over three sigma of mismatch: 4.72 dB at ss_hot (signoff sim signoff/emmlna.toml rg --corner ss_hot, extracted), and 300 mismatch samples there reach 5.00 dB; three attempts in the design notes, section 13.3, and the feeds of G1, VBC and G5 through single via cuts (section 13.6) are the next lever                                                                            | none   |
+| emmlna:spec:pd_current | not built yet: the power-down pin and its wake bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                | none   |
+| emmlna:spec:wake       | not built yet: the power-down pin and its wake bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                | none   |
+| emmlna:spec:hg_step    | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                  | none   |
+| emmlna:spec:hg_nf      | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                  | none   |
+| emmlna:spec:hg_s21     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                  | none   |
+| emmlna:spec:hg_s11     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                  | none   |
+| emmlna:spec:hg_s22     | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                  | none   |
+| emmlna:spec:hg_k       | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                  | none   |
+| emmlna:spec:hg_mu      | not built yet: the high-gain mode and its hg bench come with the next release step                                                                                                                                                                                                                                                                                                                                                                                                                                                  | none   |
+| emmlna:spec:hg_pulse   | not built yet: the pulse bench's high-gain run comes with the high-gain mode                                                                                                                                                                                                                                                                                                                                                                                                                                                        | none   |
+| emmlna:spec:hg_p1db    | not built yet: the p1db bench's high-gain run comes with the high-gain mode                                                                                                                                                                                                                                                                                                                                                                                                                                                         | none   |
+| emmlna_core            | not built yet: the drawn macro (bias block drawn, decoupling, package network) and its configuration, whose locked limits file is copied and not used yet                                                                                                                                                                                                                                                                                                                                                                           | none   |

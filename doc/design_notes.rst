@@ -1538,63 +1538,10 @@ The rg bench's formula now counts every part of a barred gate, each measured
 on the written GDS by layout/geometry.py: the finger's poly, the neck from
 the finger to each bar, the bar's poly to its licon row, the licons and li,
 the metal over the bars and the feed from the bars to the gate's own net
-(via cuts and leads). The table gives the gate of each RF device in ohms
-(``signoff sim signoff/emmlna.toml rg --corner ss_hot``, the bench's
-gates.txt).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
-
-   * - Gate
-     - Before
-     - Now
-     - Fingers
-     - Necks, bar poly, contacts
-     - Bar metal
-     - Feed
-   * - G1 (M1)
-     - 1.00
-     - 4.25
-     - 0.68
-     - 0.74
-     - 0.35
-     - 2.48
-   * - VBC (M1c)
-     - 1.23
-     - 4.85
-     - 0.84
-     - 0.83
-     - 0.55
-     - 2.64
-   * - G3 (M3)
-     - 1.91
-     - 4.00
-     - 1.20
-     - 1.48
-     - 0.50
-     - 0.82
-   * - G4 (M4)
-     - 5.95
-     - 9.21
-     - 3.72
-     - 4.38
-     - 0.15
-     - 0.95
-   * - G5 (M5)
-     - 1.79
-     - 7.02
-     - 0.84
-     - 1.37
-     - 0.61
-     - 4.21
-   * - VBNC (M6c)
-     - 5.25
-     - 15.36
-     - 3.35
-     - 2.74
-     - 1.43
-     - 7.84
+(via cuts and leads). Section 12.1 tabulates each RF device's gate with
+these terms (``signoff sim signoff/emmlna.toml rg --corner ss_hot``, the
+bench's gates.txt). M1's gate is 4.25 ohm, of which 2.48 ohm is its feed,
+against 1.00 ohm by the third release's formula.
 
 With the whole gate counted, NF with gate resistance is 4.72 dB at ss_hot,
 4.39 dB at ff_hot and 3.75 dB at tt, and 4.81 dB at worst over the 10

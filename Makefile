@@ -101,7 +101,8 @@ plots-corners: deps
 	tclsh tcl/plot_corners.tcl $(SP_RUN) doc/plots/sp_corners.png "$(SP_RUN_NAME)"
 
 # settled 4 GHz tone beside the sign-off's bursts at tt and ss_cold, the two
-# corners side by side; a settled corner takes about 17 minutes on one thread
+# corners side by side; on this release's netlists a settled corner ran past
+# the bench's 40-minute time-out on one thread
 SWEEPS      := sweeps/emmlna_sweeps.toml
 SETTLED_DIR := build/p1db_settled
 SETTLED_RUN := signoff sim $(SWEEPS) p1db_settled p1db --corner tt,ss_cold -j 2 --out $(SETTLED_DIR)

@@ -412,8 +412,9 @@ The third release was run beyond its own runs: mismatch samples on seed sets
 that the project had not run, the rg bench under mismatch, the bias block's
 start-up in every order of supply and reference, the kit's MOS model across
 finger widths, and the drawn gates and current paths counted on the GDS. Its
-findings, and those of one more reading of the repair plan, are listed below
-with the run that covers each in this release.
+findings, and those of one more reading of the repair plan and of the
+datasheet (K1), are listed below with the run that covers each in this
+release.
 
 .. list-table::
    :header-rows: 1
@@ -534,3 +535,9 @@ with the run that covers each in this release.
      - minor
      - Levers weighed by the sp bench on the extracted chain.
      - Design notes 13.1 to 13.3.
+   * - K1
+     - Datasheet: Lp1 4 nH, Lp2 3 nH, monocycle row's pulse unnamed,
+       settled P1dB sweep predating the noise-margin change.
+     - minor
+     - Coils and pulse restated; sweep removed, its rerun timed out.
+     - Datasheet sections 1, 4.1, 5, 6.6.

@@ -32,10 +32,10 @@ On the extracted chain the noise figure from 3.1 to 5 GHz is at most 4.406 dB at
 the kit's models leave out, the noise figure is at most 4.718 dB at ss_hot (rg bench of the same run).
 
 ```
-RFIN --[Lg 2 nH]--> emmlna_stage1 --OUT1--[Ls12 1 nH]--> emmlna_stage2 --OUT2--[Lp2 3 nH]--> emmlna_buffer --> RFOUT
+RFIN --[Lg 2 nH]--> emmlna_stage1 --OUT1--[Ls12 1 nH]--> emmlna_stage2 --OUT2--[Lp2 3.5 nH]--> emmlna_buffer --> RFOUT
                     M1, M1c cascode                       M3 pfet over M4 lvt                  M5 lvt follower
                     Rf-Cf shunt feedback                  Rf2-Cf2 shunt feedback               M6, M6c sink, Rs, Cout
-                    RL1, then Lp1 4 nH to VDD
+                    RL1, then Lp1 4.5 nH to VDD
 IREF --> emmlna_bias --> VB1, VBC (stage 1), VB2 (stage 2), VBN, VBNC (buffer)
 ```
 
@@ -113,7 +113,10 @@ alone extracted.
 
 Each binding row is listed below with its least and greatest figure over the locked corners, the corner where
 each fell, its figure at tt, its limit, and whether the sign-off found it met. A row that the specification
-states at tt alone has one figure.
+states at tt alone has one figure. The monocycle row holds for one pulse, the pulse bench's: the first
+derivative of a Gaussian, tau 39.8 ps, spectrum peaking at 4 GHz, 20 mV open-circuit peak from 50 ohm into the
+50 ohm load. Its figure is stated for that pulse alone; another shape, centre frequency or amplitude gives
+another figure.
 
 | Row                                                                                                           | Least                       | Typical      | Greatest                   | Limit                         | Met | Run           |
 |---------------------------------------------------------------------------------------------------------------|-----------------------------|--------------|----------------------------|-------------------------------|-----|---------------|
@@ -168,16 +171,13 @@ stages extracted and the bias block from its schematic:
 
 ![S-parameters and NF at the five locked corners](plots/sp_corners.png)
 
-P1dB at 4 GHz at tt and ss_cold, swept with a settled tone (p1db_settled bench, 200 ns a level) beside the
-burst sweep of the p1db bench, with the three stages extracted and the bias block from its schematic
-(`make p1db-settled`, recorded in doc/p1db_settled.csv). The settled tone compresses later than the 4 ns
-bursts from the operating point: -19.66 against -20.73 dBm at tt and -20.51 against -21.79 dBm at ss_cold.
-The p1db row is judged on the bursts, the lower figure.
+The settled-tone P1dB sweep (`make p1db-settled`) has no result on this release: on its netlists both of
+its corners, tt and ss_cold, stopped at the bench's 40-minute time-out.
 
-![Settled P1dB sweep beside the burst figure](plots/p1db_settled.png)
-
-The Gaussian monocycle from a 50 ohm source and the output into the 50 ohm next-stage load at tt, from
-`make pulse CORNER=tt` (pulse bench, three stages extracted, bias block from its schematic):
+The monocycle that the pulse row holds for (first derivative of a Gaussian, tau 39.8 ps, spectrum peaking at
+4 GHz, 20 mV open-circuit peak from 50 ohm) and the output into the 50 ohm next-stage load at tt, from
+`make pulse CORNER=tt` (pulse bench, three stages extracted, bias block from its schematic). The row's figure
+is stated for this pulse alone:
 
 ![Monocycle in and out at tt](plots/pulse_tt.png)
 
@@ -265,12 +265,12 @@ layout extraction gives capacitance only and a drawn coil would not be simulated
 section 4 includes their losses. The dissertation cited in 6.1 names low-Q on-chip coils as a limit on its
 own noise figure (section 5.0.1). The coils are listed below.
 
-| Coil | Value | Between             | Purpose                                                                      |
-|------|-------|---------------------|------------------------------------------------------------------------------|
-| Lg   | 2 nH  | RFIN, stage 1 input | tunes out the input capacitance at the lower band edge                       |
-| Lp1  | 4 nH  | LP1, VDD            | shunt peaking of RL1 against OUT1's capacitance, S21 flat to 5 GHz           |
-| Ls12 | 1 nH  | OUT1, IN2           | splits OUT1 from stage 2's input capacitance                                 |
-| Lp2  | 3 nH  | OUT2, IN3           | series peaking into the buffer, S21 held up to about 7 GHz for the monocycle |
+| Coil | Value  | Between             | Purpose                                                                      |
+|------|--------|---------------------|------------------------------------------------------------------------------|
+| Lg   | 2 nH   | RFIN, stage 1 input | tunes out the input capacitance at the lower band edge                       |
+| Lp1  | 4.5 nH | LP1, VDD            | shunt peaking of RL1 against OUT1's capacitance, S21 flat to 5 GHz           |
+| Ls12 | 1 nH   | OUT1, IN2           | splits OUT1 from stage 2's input capacitance                                 |
+| Lp2  | 3.5 nH | OUT2, IN3           | series peaking into the buffer, S21 held up to about 7 GHz for the monocycle |
 
 ### 6.7 MIM and poly choices
 
